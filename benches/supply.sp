@@ -1,0 +1,166 @@
+supply current of the whole converter, both ranges
+* written by scripts/make_frame_decks.py; edit that script, not this file
+.include $ROOT/cells/tdc_line.sp
+.include $ROOT/cells/tdc_stages.sp
+.include $ROOT/cells/tdc_analog.sp
+.include $ROOT/cells/tdc.sp
+.include $ROOT/build/ctrl/tdc_ctrl.spice
+.option reltol=1e-4 trtol=1
+
+* supplies, clock and reset
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {vddd}
+VCLK CLKS 0 PULSE(0 {vddd} 4.95n 100p 100p 4.9n 10n)
+VRSTN RSTNS 0 PWL(0 0 2n 0 2.1n {vddd})
+RCLK CLKS CLK 500
+RRSTN RSTNS RST_N 500
+VRNG RNGS 0 {range*vddd}
+RRNG RNGS RANGE 500
+.param range=0
+
+VSTA_fine STA_fine 0 PWL(
++ 0 0
++ 21.000n 0
++ 21.100n {vddd}
++ 43.000n {vddd}
++ 43.100n 0
++ 71.000n 0
++ 71.100n {vddd}
++ 93.000n {vddd}
++ 93.100n 0
++ 121.000n 0
++ 121.100n {vddd}
++ 143.000n {vddd}
++ 143.100n 0
++ 171.000n 0
++ 171.100n {vddd}
++ 193.000n {vddd}
++ 193.100n 0
++ 221.000n 0
++ 221.100n {vddd}
++ 243.000n {vddd}
++ 243.100n 0
++ 271.000n 0
++ 271.100n {vddd}
++ 293.000n {vddd}
++ 293.100n 0
++ 321.000n 0
++ 321.100n {vddd}
++ 343.000n {vddd}
++ 343.100n 0
++ 371.000n 0
++ 371.100n {vddd}
++ 393.000n {vddd}
++ 393.100n 0
++ )
+VSTO_fine STO_fine 0 PWL(
++ 0 0
++ 22.250n 0
++ 22.350n {vddd}
++ 43.000n {vddd}
++ 43.100n 0
++ 72.250n 0
++ 72.350n {vddd}
++ 93.000n {vddd}
++ 93.100n 0
++ 122.250n 0
++ 122.350n {vddd}
++ 143.000n {vddd}
++ 143.100n 0
++ 172.250n 0
++ 172.350n {vddd}
++ 193.000n {vddd}
++ 193.100n 0
++ 222.250n 0
++ 222.350n {vddd}
++ 243.000n {vddd}
++ 243.100n 0
++ 272.250n 0
++ 272.350n {vddd}
++ 293.000n {vddd}
++ 293.100n 0
++ 322.250n 0
++ 322.350n {vddd}
++ 343.000n {vddd}
++ 343.100n 0
++ 372.250n 0
++ 372.350n {vddd}
++ 393.000n {vddd}
++ 393.100n 0
++ )
+VSTA_coarse STA_coarse 0 PWL(
++ 0 0
++ 45.000n 0
++ 45.100n {vddd}
++ 93.000n {vddd}
++ 93.100n 0
++ 145.000n 0
++ 145.100n {vddd}
++ 193.000n {vddd}
++ 193.100n 0
++ 245.000n 0
++ 245.100n {vddd}
++ 293.000n {vddd}
++ 293.100n 0
++ 345.000n 0
++ 345.100n {vddd}
++ 393.000n {vddd}
++ 393.100n 0
++ )
+VSTO_coarse STO_coarse 0 PWL(
++ 0 0
++ 50.000n 0
++ 50.100n {vddd}
++ 93.000n {vddd}
++ 93.100n 0
++ 150.000n 0
++ 150.100n {vddd}
++ 193.000n {vddd}
++ 193.100n 0
++ 250.000n 0
++ 250.100n {vddd}
++ 293.000n {vddd}
++ 293.100n 0
++ 350.000n 0
++ 350.100n {vddd}
++ 393.000n {vddd}
++ 393.100n 0
++ )
+* the unused range's sources see an open switch of 1 Gohm, so the pins see 500 ohm
+RSTAF STA_fine START {500 + range*1e9}
+RSTAC STA_coarse START {500 + (1-range)*1e9}
+RSTOF STO_fine STOP {500 + range*1e9}
+RSTOC STO_coarse STOP {500 + (1-range)*1e9}
+
+XTDC VDD VDDD 0 CLK RST_N START STOP RANGE CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID ERR ARM tdc
+* pin loads
+CLCODE6 CODE6 0 10f
+CLCODE5 CODE5 0 10f
+CLCODE4 CODE4 0 10f
+CLCODE3 CODE3 0 10f
+CLCODE2 CODE2 0 10f
+CLCODE1 CODE1 0 10f
+CLCODE0 CODE0 0 10f
+CLVALID VALID 0 10f
+CLERR ERR 0 10f
+CLARM ARM 0 10f
+
+.save v(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(err) i(vdd) i(vddd)
+
+.control
+alterparam range=0
+reset
+tran 100p 404.0n
+let supply = v(vdd)[0]
+wrdata supply_fine.txt i(vdd) i(vddd)
+echo "rec supply range=fine t0=45.0e-9 t1=395.0e-9 frames=7"
+destroy all
+alterparam range=1
+reset
+tran 100p 404.0n
+let supply = v(vdd)[0]
+wrdata supply_coarse.txt i(vdd) i(vddd)
+echo "rec supply range=coarse t0=95.0e-9 t1=395.0e-9 frames=3"
+destroy all
+.endc
+.end

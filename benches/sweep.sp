@@ -1,0 +1,289 @@
+input sweep of the whole converter, fine range
+* written by scripts/make_frame_decks.py; edit that script, not this file
+.include $ROOT/cells/tdc_line.sp
+.include $ROOT/cells/tdc_stages.sp
+.include $ROOT/cells/tdc_analog.sp
+.include $ROOT/cells/tdc.sp
+.include $ROOT/build/ctrl/tdc_ctrl.spice
+.option reltol=1e-4 trtol=1
+
+* supplies, clock and reset
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {vddd}
+VCLK CLKS 0 PULSE(0 {vddd} 4.95n 100p 100p 4.9n 10n)
+VRSTN RSTNS 0 PWL(0 0 2n 0 2.1n {vddd})
+RCLK CLKS CLK 500
+RRSTN RSTNS RST_N 500
+VRNG RNGS 0 {range*vddd}
+RRNG RNGS RANGE 500
+.param range=0
+
+VSTA_fine STA_fine 0 PWL(
++ 0 0
++ 21.000n 0
++ 21.100n {vddd}
++ 43.000n {vddd}
++ 43.100n 0
++ 71.000n 0
++ 71.100n {vddd}
++ 93.000n {vddd}
++ 93.100n 0
++ 121.000n 0
++ 121.100n {vddd}
++ 143.000n {vddd}
++ 143.100n 0
++ 171.000n 0
++ 171.100n {vddd}
++ 193.000n {vddd}
++ 193.100n 0
++ 221.000n 0
++ 221.100n {vddd}
++ 243.000n {vddd}
++ 243.100n 0
++ 271.000n 0
++ 271.100n {vddd}
++ 293.000n {vddd}
++ 293.100n 0
++ 321.000n 0
++ 321.100n {vddd}
++ 343.000n {vddd}
++ 343.100n 0
++ 371.000n 0
++ 371.100n {vddd}
++ 393.000n {vddd}
++ 393.100n 0
++ 421.000n 0
++ 421.100n {vddd}
++ 443.000n {vddd}
++ 443.100n 0
++ 471.000n 0
++ 471.100n {vddd}
++ 493.000n {vddd}
++ 493.100n 0
++ 521.000n 0
++ 521.100n {vddd}
++ 543.000n {vddd}
++ 543.100n 0
++ 571.000n 0
++ 571.100n {vddd}
++ 593.000n {vddd}
++ 593.100n 0
++ 621.000n 0
++ 621.100n {vddd}
++ 643.000n {vddd}
++ 643.100n 0
++ )
+VSTO_fine STO_fine 0 PWL(
++ 0 0
++ 17.950n 0
++ 18.050n {vddd}
++ 43.000n {vddd}
++ 43.100n 0
++ 68.450n 0
++ 68.550n {vddd}
++ 93.000n {vddd}
++ 93.100n 0
++ 118.950n 0
++ 119.050n {vddd}
++ 143.000n {vddd}
++ 143.100n 0
++ 169.450n 0
++ 169.550n {vddd}
++ 193.000n {vddd}
++ 193.100n 0
++ 219.950n 0
++ 220.050n {vddd}
++ 243.000n {vddd}
++ 243.100n 0
++ 270.450n 0
++ 270.550n {vddd}
++ 293.000n {vddd}
++ 293.100n 0
++ 320.950n 0
++ 321.050n {vddd}
++ 343.000n {vddd}
++ 343.100n 0
++ 371.450n 0
++ 371.550n {vddd}
++ 393.000n {vddd}
++ 393.100n 0
++ 421.950n 0
++ 422.050n {vddd}
++ 443.000n {vddd}
++ 443.100n 0
++ 472.450n 0
++ 472.550n {vddd}
++ 493.000n {vddd}
++ 493.100n 0
++ 522.950n 0
++ 523.050n {vddd}
++ 543.000n {vddd}
++ 543.100n 0
++ 573.450n 0
++ 573.550n {vddd}
++ 593.000n {vddd}
++ 593.100n 0
++ 623.950n 0
++ 624.050n {vddd}
++ 643.000n {vddd}
++ 643.100n 0
++ )
+* the unused range's sources see an open switch of 1 Gohm, so the pins see 500 ohm
+RSTAF STA_fine START {500 + range*1e9}
+RSTAC STA_coarse START {500 + (1-range)*1e9}
+RSTOF STO_fine STOP {500 + range*1e9}
+RSTOC STO_coarse STOP {500 + (1-range)*1e9}
+
+XTDC VDD VDDD 0 CLK RST_N START STOP RANGE CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID ERR ARM tdc
+* pin loads
+CLCODE6 CODE6 0 10f
+CLCODE5 CODE5 0 10f
+CLCODE4 CODE4 0 10f
+CLCODE3 CODE3 0 10f
+CLCODE2 CODE2 0 10f
+CLCODE1 CODE1 0 10f
+CLCODE0 CODE0 0 10f
+CLVALID VALID 0 10f
+CLERR ERR 0 10f
+CLARM ARM 0 10f
+
+.save v(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(err)
+
+.control
+alterparam range=0
+reset
+tran 100p 654.0n
+let supply = v(vdd)[0]
+meas tran s_code6 FIND v(code6) AT=53.0n
+meas tran s_code5 FIND v(code5) AT=53.0n
+meas tran s_code4 FIND v(code4) AT=53.0n
+meas tran s_code3 FIND v(code3) AT=53.0n
+meas tran s_code2 FIND v(code2) AT=53.0n
+meas tran s_code1 FIND v(code1) AT=53.0n
+meas tran s_code0 FIND v(code0) AT=53.0n
+meas tran s_valid FIND v(valid) AT=53.0n
+meas tran s_err FIND v(err) AT=53.0n
+echo "rec frame range=fine index=0 t_in=-3.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=103.0n
+meas tran s_code5 FIND v(code5) AT=103.0n
+meas tran s_code4 FIND v(code4) AT=103.0n
+meas tran s_code3 FIND v(code3) AT=103.0n
+meas tran s_code2 FIND v(code2) AT=103.0n
+meas tran s_code1 FIND v(code1) AT=103.0n
+meas tran s_code0 FIND v(code0) AT=103.0n
+meas tran s_valid FIND v(valid) AT=103.0n
+meas tran s_err FIND v(err) AT=103.0n
+echo "rec frame range=fine index=1 t_in=-2.550e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=153.0n
+meas tran s_code5 FIND v(code5) AT=153.0n
+meas tran s_code4 FIND v(code4) AT=153.0n
+meas tran s_code3 FIND v(code3) AT=153.0n
+meas tran s_code2 FIND v(code2) AT=153.0n
+meas tran s_code1 FIND v(code1) AT=153.0n
+meas tran s_code0 FIND v(code0) AT=153.0n
+meas tran s_valid FIND v(valid) AT=153.0n
+meas tran s_err FIND v(err) AT=153.0n
+echo "rec frame range=fine index=2 t_in=-2.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=203.0n
+meas tran s_code5 FIND v(code5) AT=203.0n
+meas tran s_code4 FIND v(code4) AT=203.0n
+meas tran s_code3 FIND v(code3) AT=203.0n
+meas tran s_code2 FIND v(code2) AT=203.0n
+meas tran s_code1 FIND v(code1) AT=203.0n
+meas tran s_code0 FIND v(code0) AT=203.0n
+meas tran s_valid FIND v(valid) AT=203.0n
+meas tran s_err FIND v(err) AT=203.0n
+echo "rec frame range=fine index=3 t_in=-1.550e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=253.0n
+meas tran s_code5 FIND v(code5) AT=253.0n
+meas tran s_code4 FIND v(code4) AT=253.0n
+meas tran s_code3 FIND v(code3) AT=253.0n
+meas tran s_code2 FIND v(code2) AT=253.0n
+meas tran s_code1 FIND v(code1) AT=253.0n
+meas tran s_code0 FIND v(code0) AT=253.0n
+meas tran s_valid FIND v(valid) AT=253.0n
+meas tran s_err FIND v(err) AT=253.0n
+echo "rec frame range=fine index=4 t_in=-1.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=303.0n
+meas tran s_code5 FIND v(code5) AT=303.0n
+meas tran s_code4 FIND v(code4) AT=303.0n
+meas tran s_code3 FIND v(code3) AT=303.0n
+meas tran s_code2 FIND v(code2) AT=303.0n
+meas tran s_code1 FIND v(code1) AT=303.0n
+meas tran s_code0 FIND v(code0) AT=303.0n
+meas tran s_valid FIND v(valid) AT=303.0n
+meas tran s_err FIND v(err) AT=303.0n
+echo "rec frame range=fine index=5 t_in=-0.550e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=353.0n
+meas tran s_code5 FIND v(code5) AT=353.0n
+meas tran s_code4 FIND v(code4) AT=353.0n
+meas tran s_code3 FIND v(code3) AT=353.0n
+meas tran s_code2 FIND v(code2) AT=353.0n
+meas tran s_code1 FIND v(code1) AT=353.0n
+meas tran s_code0 FIND v(code0) AT=353.0n
+meas tran s_valid FIND v(valid) AT=353.0n
+meas tran s_err FIND v(err) AT=353.0n
+echo "rec frame range=fine index=6 t_in=-0.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=403.0n
+meas tran s_code5 FIND v(code5) AT=403.0n
+meas tran s_code4 FIND v(code4) AT=403.0n
+meas tran s_code3 FIND v(code3) AT=403.0n
+meas tran s_code2 FIND v(code2) AT=403.0n
+meas tran s_code1 FIND v(code1) AT=403.0n
+meas tran s_code0 FIND v(code0) AT=403.0n
+meas tran s_valid FIND v(valid) AT=403.0n
+meas tran s_err FIND v(err) AT=403.0n
+echo "rec frame range=fine index=7 t_in=0.450e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=453.0n
+meas tran s_code5 FIND v(code5) AT=453.0n
+meas tran s_code4 FIND v(code4) AT=453.0n
+meas tran s_code3 FIND v(code3) AT=453.0n
+meas tran s_code2 FIND v(code2) AT=453.0n
+meas tran s_code1 FIND v(code1) AT=453.0n
+meas tran s_code0 FIND v(code0) AT=453.0n
+meas tran s_valid FIND v(valid) AT=453.0n
+meas tran s_err FIND v(err) AT=453.0n
+echo "rec frame range=fine index=8 t_in=0.950e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=503.0n
+meas tran s_code5 FIND v(code5) AT=503.0n
+meas tran s_code4 FIND v(code4) AT=503.0n
+meas tran s_code3 FIND v(code3) AT=503.0n
+meas tran s_code2 FIND v(code2) AT=503.0n
+meas tran s_code1 FIND v(code1) AT=503.0n
+meas tran s_code0 FIND v(code0) AT=503.0n
+meas tran s_valid FIND v(valid) AT=503.0n
+meas tran s_err FIND v(err) AT=503.0n
+echo "rec frame range=fine index=9 t_in=1.450e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=553.0n
+meas tran s_code5 FIND v(code5) AT=553.0n
+meas tran s_code4 FIND v(code4) AT=553.0n
+meas tran s_code3 FIND v(code3) AT=553.0n
+meas tran s_code2 FIND v(code2) AT=553.0n
+meas tran s_code1 FIND v(code1) AT=553.0n
+meas tran s_code0 FIND v(code0) AT=553.0n
+meas tran s_valid FIND v(valid) AT=553.0n
+meas tran s_err FIND v(err) AT=553.0n
+echo "rec frame range=fine index=10 t_in=1.950e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=603.0n
+meas tran s_code5 FIND v(code5) AT=603.0n
+meas tran s_code4 FIND v(code4) AT=603.0n
+meas tran s_code3 FIND v(code3) AT=603.0n
+meas tran s_code2 FIND v(code2) AT=603.0n
+meas tran s_code1 FIND v(code1) AT=603.0n
+meas tran s_code0 FIND v(code0) AT=603.0n
+meas tran s_valid FIND v(valid) AT=603.0n
+meas tran s_err FIND v(err) AT=603.0n
+echo "rec frame range=fine index=11 t_in=2.450e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=653.0n
+meas tran s_code5 FIND v(code5) AT=653.0n
+meas tran s_code4 FIND v(code4) AT=653.0n
+meas tran s_code3 FIND v(code3) AT=653.0n
+meas tran s_code2 FIND v(code2) AT=653.0n
+meas tran s_code1 FIND v(code1) AT=653.0n
+meas tran s_code0 FIND v(code0) AT=653.0n
+meas tran s_valid FIND v(valid) AT=653.0n
+meas tran s_err FIND v(err) AT=653.0n
+echo "rec frame range=fine index=12 t_in=2.950e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+destroy all
+.endc
+.end

@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Writes the whole-converter decks (convert, sweep, supply); --check only compares."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# frame timing of the logic after RST_N rises, in ns
+CLOCK = 10.0
+FIRST_EDGE = 5.0
+FRAME_CYCLES = {"fine": 5, "coarse": 10}
+# START sits at a fixed slot after ARM rises, so that STOP can lead by twice
+# full scale in the fine range and a missing STOP still converts in the window
+START_SLOT = {"fine": 16.0, "coarse": 40.0}
+EDGE = 0.1
+SAMPLE_AFTER_CAPTURE = 8.0
+
+# (expect, t_in in ns or None, shape); shape: level, pulse (1 ns on both pins),
+# stop_early (STOP high before ARM rises), none (no edge), late (START 0.5 ns after its slot)
+CONVERT = {
+    "fine": [
+        ("ordinary", -2.95, "level"),
+        ("ordinary", 2.85, "level"),
+        ("ordinary", -0.45, "level"),
+        ("ordinary", 0.35, "level"),
+        ("ordinary", 1.25, "pulse"),
+        ("pos_sat", None, "stop_early"),
+        ("pos_sat", 13.0, "level"),
+        ("neg_sat", -13.0, "level"),
+        ("none", None, "none"),
+        ("ordinary", 2.95, "late"),
+    ],
+    "coarse": [
+        ("ordinary", -11.8, "level"),
+        ("ordinary", 11.6, "level"),
+        ("ordinary", -4.6, "level"),
+        ("ordinary", 3.4, "level"),
+        ("pos_sat", 52.0, "level"),
+        ("neg_sat", -37.0, "level"),
+    ],
+}
+SWEEP = {
+    "fine": [("ordinary", -3.05 + 0.5 * step, "level") for step in range(13)],
+}
+SUPPLY = {
+    "fine": [("ordinary", 1.25, "level")] * 8,
+    "coarse": [("ordinary", 5.0, "level")] * 4,
+}
+
+
+def frame_times(rng, index):
+    """ARM rise, window end and the capture edge of frame index, in ns."""
+    length = FRAME_CYCLES[rng] * CLOCK
+    arm = FIRST_EDGE + index * length
+    capture = arm + length - CLOCK
+    return arm, capture
+
+
+def edges(rng, index, t_in, shape):
+    """Rising and falling times of START and STOP (None for no edge), in ns."""
+    arm, capture = frame_times(rng, index)
+    release = capture - 2.0
+    start = arm + START_SLOT[rng] + (0.5 if shape == "late" else 0.0)
+    if shape == "none":
+        return None, None
+    if shape == "stop_early":
+        return (start, release), (arm - 4.0, release)
+    stop = start + t_in
+    width = 1.0 if shape == "pulse" else None
+    return ((start, start + width if width else release),
+            (stop, stop + width if width else release) if stop < release else None)
+
+
+def pwl(name, node, pulses):
+    points = ["0 0"]
+    for rise, fall in pulses:
+        points += [f"{rise:.3f}n 0", f"{rise + EDGE:.3f}n {{vddd}}", f"{fall:.3f}n {{vddd}}", f"{fall + EDGE:.3f}n 0"]
+    lines = [f"{name} {node} 0 PWL("]
+    lines += [f"+ {p}" for p in points]
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def deck(title, cases, supply):
+    out = [title, f"* written by scripts/make_frame_decks.py; edit that script, not this file",
+           ".include $ROOT/cells/tdc_line.sp",
+           ".include $ROOT/cells/tdc_stages.sp",
+           ".include $ROOT/cells/tdc_analog.sp",
+           ".include $ROOT/cells/tdc.sp",
+           ".include $ROOT/build/ctrl/tdc_ctrl.spice",
+           ".option reltol=1e-4 trtol=1",
+           "",
+           "* supplies, clock and reset",
+           "VDD VDD 0 {vdd}",
+           "VDDD VDDD 0 {vddd}",
+           "VCLK CLKS 0 PULSE(0 {vddd} 4.95n 100p 100p 4.9n 10n)",
+           "VRSTN RSTNS 0 PWL(0 0 2n 0 2.1n {vddd})",
+           "RCLK CLKS CLK 500",
+           "RRSTN RSTNS RST_N 500",
+           "VRNG RNGS 0 {range*vddd}",
+           "RRNG RNGS RANGE 500",
+           ".param range=0",
+           ""]
+    runs = []
+    for rng, frames in cases.items():
+        starts, stops = [], []
+        for index, (expect, t_in, shape) in enumerate(frames):
+            start, stop = edges(rng, index, t_in, shape)
+            if start:
+                starts.append(start)
+            if stop:
+                stops.append(stop)
+        runs.append((rng, frames, starts, stops))
+
+    # one pair of START and STOP sources a range, picked by the range parameter
+    for rng, frames, starts, stops in runs:
+        out.append(pwl(f"VSTA_{rng}", f"STA_{rng}", starts))
+        out.append(pwl(f"VSTO_{rng}", f"STO_{rng}", stops))
+    out += ["* the unused range's sources see an open switch of 1 Gohm, so the pins see 500 ohm",
+            "RSTAF STA_fine START {500 + range*1e9}",
+            "RSTAC STA_coarse START {500 + (1-range)*1e9}",
+            "RSTOF STO_fine STOP {500 + range*1e9}",
+            "RSTOC STO_coarse STOP {500 + (1-range)*1e9}",
+            ""]
+    out += ["XTDC VDD VDDD 0 CLK RST_N START STOP RANGE CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID ERR ARM tdc",
+            "* pin loads",
+            *[f"CL{pin} {pin} 0 10f" for pin in ("CODE6", "CODE5", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "VALID", "ERR", "ARM")],
+            ""]
+    saves = "v(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(err)"
+    if supply:
+        saves += " i(vdd) i(vddd)"
+    out += [f".save {saves}", "", ".control"]
+    for rng, frames, starts, stops in runs:
+        last_arm, last_capture = frame_times(rng, len(frames) - 1)
+        stop_time = last_capture + SAMPLE_AFTER_CAPTURE + 1.0
+        out += [f"alterparam range={0 if rng == 'fine' else 1}", "reset", f"tran 100p {stop_time:.1f}n",
+                "let supply = v(vdd)[0]"]
+        if supply:
+            first_arm, first_capture = frame_times(rng, 1)
+            out += [f"wrdata supply_{rng}.txt i(vdd) i(vddd)",
+                    f"echo \"rec supply range={rng} t0={first_capture - FRAME_CYCLES[rng] * CLOCK:.1f}e-9 "
+                    f"t1={last_capture:.1f}e-9 frames={len(frames) - 1}\""]
+        else:
+            for index, (expect, t_in, shape) in enumerate(frames):
+                arm, capture = frame_times(rng, index)
+                at = capture + SAMPLE_AFTER_CAPTURE
+                pins = ["code6", "code5", "code4", "code3", "code2", "code1", "code0", "valid", "err"]
+                for pin in pins:
+                    out.append(f"meas tran s_{pin} FIND v({pin}) AT={at:.1f}n")
+                t_text = "0" if t_in is None else f"{t_in:.3f}e-9"
+                fields = " ".join(f"{pin}=$&s_{pin}" for pin in pins)
+                out.append(f"echo \"rec frame range={rng} index={index} t_in={t_text} expect={expect} {fields} vdd=$&supply\"")
+        out.append("destroy all")
+    out += [".endc", ".end", ""]
+    return "\n".join(out)
+
+
+DECKS = {
+    "benches/convert.sp": ("whole converter with its logic, both ranges", CONVERT, False),
+    "benches/sweep.sp": ("input sweep of the whole converter, fine range", SWEEP, False),
+    "benches/supply.sp": ("supply current of the whole converter, both ranges", SUPPLY, True),
+}
+
+
+def main(argv):
+    stale = []
+    for path, (title, cases, supply) in DECKS.items():
+        text = deck(title, cases, supply)
+        if "--check" in argv:
+            if not (ROOT / path).is_file() or (ROOT / path).read_text() != text:
+                stale.append(path)
+        else:
+            (ROOT / path).write_text(text)
+    if stale:
+        print(f"out of date with scripts/make_frame_decks.py: {', '.join(stale)} (run make decks)", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
