@@ -23,10 +23,14 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the verdict is signoff's exit status; the pending list is printed either way
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
-	@echo "pending items (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
+	@mkdir -p build
+	@$(SIGNOFF) run $(CONFIG) > build/signoff.log 2>&1; status=$$?; \
+	  cat build/signoff.log; \
+	  echo "pending items (signoff/pending):"; \
+	  grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
+	  exit $$status
 
 # a short input sweep of the whole converter at typical, plotted
 sim: all

@@ -5,7 +5,8 @@ supply current of the whole converter, both ranges
 .include $ROOT/cells/tdc_analog.sp
 .include $ROOT/cells/tdc.sp
 .include $ROOT/build/ctrl/tdc_ctrl.spice
-.option reltol=1e-4 trtol=1
+* KLU and the default reltol halve the run time; trtol=1 keeps the codes of tran 100p
+.option trtol=1 klu
 
 * supplies, clock and reset
 VDD VDD 0 {vdd}
@@ -150,14 +151,18 @@ CLARM ARM 0 10f
 .control
 alterparam range=0
 reset
-tran 100p 404.0n
+* an operating point that fails voids the run here, before tran can fall back to a transient one
+op
+tran 1n 404.0n
 let supply = v(vdd)[0]
 wrdata supply_fine.txt i(vdd) i(vddd)
 echo "rec supply range=fine t0=45.0e-9 t1=395.0e-9 frames=7"
 destroy all
 alterparam range=1
 reset
-tran 100p 404.0n
+* an operating point that fails voids the run here, before tran can fall back to a transient one
+op
+tran 1n 404.0n
 let supply = v(vdd)[0]
 wrdata supply_coarse.txt i(vdd) i(vddd)
 echo "rec supply range=coarse t0=95.0e-9 t1=395.0e-9 frames=3"

@@ -5,7 +5,8 @@ input sweep of the whole converter, fine range
 .include $ROOT/cells/tdc_analog.sp
 .include $ROOT/cells/tdc.sp
 .include $ROOT/build/ctrl/tdc_ctrl.spice
-.option reltol=1e-4 trtol=1
+* KLU and the default reltol halve the run time; trtol=1 keeps the codes of tran 100p
+.option trtol=1 klu
 
 * supplies, clock and reset
 VDD VDD 0 {vdd}
@@ -56,77 +57,45 @@ VSTA_fine STA_fine 0 PWL(
 + 421.100n {vddd}
 + 443.000n {vddd}
 + 443.100n 0
-+ 471.000n 0
-+ 471.100n {vddd}
-+ 493.000n {vddd}
-+ 493.100n 0
-+ 521.000n 0
-+ 521.100n {vddd}
-+ 543.000n {vddd}
-+ 543.100n 0
-+ 571.000n 0
-+ 571.100n {vddd}
-+ 593.000n {vddd}
-+ 593.100n 0
-+ 621.000n 0
-+ 621.100n {vddd}
-+ 643.000n {vddd}
-+ 643.100n 0
 + )
 VSTO_fine STO_fine 0 PWL(
 + 0 0
-+ 17.950n 0
-+ 18.050n {vddd}
++ 18.950n 0
++ 19.050n {vddd}
 + 43.000n {vddd}
 + 43.100n 0
-+ 68.450n 0
-+ 68.550n {vddd}
++ 69.450n 0
++ 69.550n {vddd}
 + 93.000n {vddd}
 + 93.100n 0
-+ 118.950n 0
-+ 119.050n {vddd}
++ 119.950n 0
++ 120.050n {vddd}
 + 143.000n {vddd}
 + 143.100n 0
-+ 169.450n 0
-+ 169.550n {vddd}
++ 170.450n 0
++ 170.550n {vddd}
 + 193.000n {vddd}
 + 193.100n 0
-+ 219.950n 0
-+ 220.050n {vddd}
++ 220.950n 0
++ 221.050n {vddd}
 + 243.000n {vddd}
 + 243.100n 0
-+ 270.450n 0
-+ 270.550n {vddd}
++ 271.450n 0
++ 271.550n {vddd}
 + 293.000n {vddd}
 + 293.100n 0
-+ 320.950n 0
-+ 321.050n {vddd}
++ 321.950n 0
++ 322.050n {vddd}
 + 343.000n {vddd}
 + 343.100n 0
-+ 371.450n 0
-+ 371.550n {vddd}
++ 372.450n 0
++ 372.550n {vddd}
 + 393.000n {vddd}
 + 393.100n 0
-+ 421.950n 0
-+ 422.050n {vddd}
++ 422.950n 0
++ 423.050n {vddd}
 + 443.000n {vddd}
 + 443.100n 0
-+ 472.450n 0
-+ 472.550n {vddd}
-+ 493.000n {vddd}
-+ 493.100n 0
-+ 522.950n 0
-+ 523.050n {vddd}
-+ 543.000n {vddd}
-+ 543.100n 0
-+ 573.450n 0
-+ 573.550n {vddd}
-+ 593.000n {vddd}
-+ 593.100n 0
-+ 623.950n 0
-+ 624.050n {vddd}
-+ 643.000n {vddd}
-+ 643.100n 0
 + )
 * the unused range's sources see an open switch of 1 Gohm, so the pins see 500 ohm
 RSTAF STA_fine START {500 + range*1e9}
@@ -152,7 +121,9 @@ CLARM ARM 0 10f
 .control
 alterparam range=0
 reset
-tran 100p 654.0n
+* an operating point that fails voids the run here, before tran can fall back to a transient one
+op
+tran 1n 454.0n
 let supply = v(vdd)[0]
 meas tran s_code6 FIND v(code6) AT=53.0n
 meas tran s_code5 FIND v(code5) AT=53.0n
@@ -163,7 +134,7 @@ meas tran s_code1 FIND v(code1) AT=53.0n
 meas tran s_code0 FIND v(code0) AT=53.0n
 meas tran s_valid FIND v(valid) AT=53.0n
 meas tran s_err FIND v(err) AT=53.0n
-echo "rec frame range=fine index=0 t_in=-3.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=0 t_in=-2.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=103.0n
 meas tran s_code5 FIND v(code5) AT=103.0n
 meas tran s_code4 FIND v(code4) AT=103.0n
@@ -173,7 +144,7 @@ meas tran s_code1 FIND v(code1) AT=103.0n
 meas tran s_code0 FIND v(code0) AT=103.0n
 meas tran s_valid FIND v(valid) AT=103.0n
 meas tran s_err FIND v(err) AT=103.0n
-echo "rec frame range=fine index=1 t_in=-2.550e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=1 t_in=-1.550e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=153.0n
 meas tran s_code5 FIND v(code5) AT=153.0n
 meas tran s_code4 FIND v(code4) AT=153.0n
@@ -183,7 +154,7 @@ meas tran s_code1 FIND v(code1) AT=153.0n
 meas tran s_code0 FIND v(code0) AT=153.0n
 meas tran s_valid FIND v(valid) AT=153.0n
 meas tran s_err FIND v(err) AT=153.0n
-echo "rec frame range=fine index=2 t_in=-2.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=2 t_in=-1.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=203.0n
 meas tran s_code5 FIND v(code5) AT=203.0n
 meas tran s_code4 FIND v(code4) AT=203.0n
@@ -193,7 +164,7 @@ meas tran s_code1 FIND v(code1) AT=203.0n
 meas tran s_code0 FIND v(code0) AT=203.0n
 meas tran s_valid FIND v(valid) AT=203.0n
 meas tran s_err FIND v(err) AT=203.0n
-echo "rec frame range=fine index=3 t_in=-1.550e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=3 t_in=-0.550e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=253.0n
 meas tran s_code5 FIND v(code5) AT=253.0n
 meas tran s_code4 FIND v(code4) AT=253.0n
@@ -203,7 +174,7 @@ meas tran s_code1 FIND v(code1) AT=253.0n
 meas tran s_code0 FIND v(code0) AT=253.0n
 meas tran s_valid FIND v(valid) AT=253.0n
 meas tran s_err FIND v(err) AT=253.0n
-echo "rec frame range=fine index=4 t_in=-1.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=4 t_in=-0.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=303.0n
 meas tran s_code5 FIND v(code5) AT=303.0n
 meas tran s_code4 FIND v(code4) AT=303.0n
@@ -213,7 +184,7 @@ meas tran s_code1 FIND v(code1) AT=303.0n
 meas tran s_code0 FIND v(code0) AT=303.0n
 meas tran s_valid FIND v(valid) AT=303.0n
 meas tran s_err FIND v(err) AT=303.0n
-echo "rec frame range=fine index=5 t_in=-0.550e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=5 t_in=0.450e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=353.0n
 meas tran s_code5 FIND v(code5) AT=353.0n
 meas tran s_code4 FIND v(code4) AT=353.0n
@@ -223,7 +194,7 @@ meas tran s_code1 FIND v(code1) AT=353.0n
 meas tran s_code0 FIND v(code0) AT=353.0n
 meas tran s_valid FIND v(valid) AT=353.0n
 meas tran s_err FIND v(err) AT=353.0n
-echo "rec frame range=fine index=6 t_in=-0.050e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=6 t_in=0.950e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=403.0n
 meas tran s_code5 FIND v(code5) AT=403.0n
 meas tran s_code4 FIND v(code4) AT=403.0n
@@ -233,7 +204,7 @@ meas tran s_code1 FIND v(code1) AT=403.0n
 meas tran s_code0 FIND v(code0) AT=403.0n
 meas tran s_valid FIND v(valid) AT=403.0n
 meas tran s_err FIND v(err) AT=403.0n
-echo "rec frame range=fine index=7 t_in=0.450e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=7 t_in=1.450e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=453.0n
 meas tran s_code5 FIND v(code5) AT=453.0n
 meas tran s_code4 FIND v(code4) AT=453.0n
@@ -243,47 +214,7 @@ meas tran s_code1 FIND v(code1) AT=453.0n
 meas tran s_code0 FIND v(code0) AT=453.0n
 meas tran s_valid FIND v(valid) AT=453.0n
 meas tran s_err FIND v(err) AT=453.0n
-echo "rec frame range=fine index=8 t_in=0.950e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
-meas tran s_code6 FIND v(code6) AT=503.0n
-meas tran s_code5 FIND v(code5) AT=503.0n
-meas tran s_code4 FIND v(code4) AT=503.0n
-meas tran s_code3 FIND v(code3) AT=503.0n
-meas tran s_code2 FIND v(code2) AT=503.0n
-meas tran s_code1 FIND v(code1) AT=503.0n
-meas tran s_code0 FIND v(code0) AT=503.0n
-meas tran s_valid FIND v(valid) AT=503.0n
-meas tran s_err FIND v(err) AT=503.0n
-echo "rec frame range=fine index=9 t_in=1.450e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
-meas tran s_code6 FIND v(code6) AT=553.0n
-meas tran s_code5 FIND v(code5) AT=553.0n
-meas tran s_code4 FIND v(code4) AT=553.0n
-meas tran s_code3 FIND v(code3) AT=553.0n
-meas tran s_code2 FIND v(code2) AT=553.0n
-meas tran s_code1 FIND v(code1) AT=553.0n
-meas tran s_code0 FIND v(code0) AT=553.0n
-meas tran s_valid FIND v(valid) AT=553.0n
-meas tran s_err FIND v(err) AT=553.0n
-echo "rec frame range=fine index=10 t_in=1.950e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
-meas tran s_code6 FIND v(code6) AT=603.0n
-meas tran s_code5 FIND v(code5) AT=603.0n
-meas tran s_code4 FIND v(code4) AT=603.0n
-meas tran s_code3 FIND v(code3) AT=603.0n
-meas tran s_code2 FIND v(code2) AT=603.0n
-meas tran s_code1 FIND v(code1) AT=603.0n
-meas tran s_code0 FIND v(code0) AT=603.0n
-meas tran s_valid FIND v(valid) AT=603.0n
-meas tran s_err FIND v(err) AT=603.0n
-echo "rec frame range=fine index=11 t_in=2.450e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
-meas tran s_code6 FIND v(code6) AT=653.0n
-meas tran s_code5 FIND v(code5) AT=653.0n
-meas tran s_code4 FIND v(code4) AT=653.0n
-meas tran s_code3 FIND v(code3) AT=653.0n
-meas tran s_code2 FIND v(code2) AT=653.0n
-meas tran s_code1 FIND v(code1) AT=653.0n
-meas tran s_code0 FIND v(code0) AT=653.0n
-meas tran s_valid FIND v(valid) AT=653.0n
-meas tran s_err FIND v(err) AT=653.0n
-echo "rec frame range=fine index=12 t_in=2.950e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=8 t_in=1.950e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 destroy all
 .endc
 .end

@@ -41,7 +41,7 @@ CONVERT = {
     ],
 }
 SWEEP = {
-    "fine": [("ordinary", -3.05 + 0.5 * step, "level") for step in range(13)],
+    "fine": [("ordinary", -2.05 + 0.5 * step, "level") for step in range(9)],
 }
 SUPPLY = {
     "fine": [("ordinary", 1.25, "level")] * 8,
@@ -89,7 +89,8 @@ def deck(title, cases, supply):
            ".include $ROOT/cells/tdc_analog.sp",
            ".include $ROOT/cells/tdc.sp",
            ".include $ROOT/build/ctrl/tdc_ctrl.spice",
-           ".option reltol=1e-4 trtol=1",
+           "* KLU and the default reltol halve the run time; trtol=1 keeps the codes of tran 100p",
+           ".option trtol=1 klu",
            "",
            "* supplies, clock and reset",
            "VDD VDD 0 {vdd}",
@@ -134,7 +135,10 @@ def deck(title, cases, supply):
     for rng, frames, starts, stops in runs:
         last_arm, last_capture = frame_times(rng, len(frames) - 1)
         stop_time = last_capture + SAMPLE_AFTER_CAPTURE + 1.0
-        out += [f"alterparam range={0 if rng == 'fine' else 1}", "reset", f"tran 100p {stop_time:.1f}n",
+        out += [f"alterparam range={0 if rng == 'fine' else 1}", "reset",
+                "* an operating point that fails voids the run here, before tran can fall back to a transient one",
+                "op",
+                f"tran 1n {stop_time:.1f}n",
                 "let supply = v(vdd)[0]"]
         if supply:
             first_arm, first_capture = frame_times(rng, 1)

@@ -1,0 +1,5 @@
+module top(a, y);
+  input a;
+  output y;
+  lib__inv_1 gate (.A(a), .Z(y));
+endmodule
