@@ -12,8 +12,7 @@ RRNG RNGS RANGE 500
 
 * reference and bias
 XREF RANGE IREF VDD 0 tdc_iref
-VIREF IREF IIN 0
-XBIAS IIN VBN VBP VDD 0 tdc_bias
+XBIAS IREF VBN VBP VDD 0 tdc_bias
 CWN VBN 0 20f $ wire estimate
 CWP VBP 0 20f $ wire estimate
 
@@ -176,7 +175,7 @@ XU150 0 U150 VBN VBP VDD 0 tdc_unit
 * Guide the operating point to the live state, so that it does not rest on the start-up.
 .nodeset v(xref.na)=0.7 v(xref.nb)={vdd-1.1}
 
-.save i(vdn) i(vdp) i(viref)
+.save i(vdn) i(vdp)
 
 .control
 let worst_powerup = 0
@@ -190,14 +189,13 @@ foreach r 0 1
   op
   let live_n = -i(vdn)
   let live_p = i(vdp)
-  let live_ref = i(viref)
-  * nominal output is 24 uA fine and 6 uA coarse
+  * the N replica copies the reference's output, 24 uA fine and 6 uA coarse
   let nominal = 24u
   if $r = 1
     let nominal = 6u
   end
-  echo "settle: live point at range $r, reference $&live_ref A, N replica $&live_n A, P replica $&live_p A"
-  if live_ref < nominal/2
+  echo "settle: live point at range $r, N replica $&live_n A, P replica $&live_p A"
+  if live_n < nominal/2
     echo "settle: the reference is not live at range $r"
     let failures = failures + 1
   end

@@ -1,4 +1,4 @@
-* bias of the delay units, fed by the reference's mirror (IIN, provisional sizes)
+* bias of the delay units, fed by the reference's mirror (IIN)
 .subckt tdc_bias IIN VBN VBP VDD VSS
 
 * VBN diode, a copy of the unit's starving NMOS
@@ -12,6 +12,7 @@ XPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8
 XRN IIN VBN VSS sky130_fd_pr__res_high_po_1p41 L=4 mult=1 $ about 1.4 kohm, short against the decoupling
 
 * decoupling
+* About 3.6 pF a line, an estimate; the kick of one conversion on VBN and VBP is not simulated yet.
 XCN1 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 $ kick on VBN
 XCN2 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 $ kick on VBN
 XCP1 VDD VBP sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 $ kick on VBP

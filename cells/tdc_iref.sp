@@ -23,7 +23,7 @@ XR NR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40.75 $ about 20 kohm, 4 uA a b
 * until NA is live and XMD clears KICK. No path carries current once the loop is live.
 XSU VDD NB NA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak and long, for low leakage when live
 XCK KICK VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, KICK follows a 1 us ramp against XMD
-XMK NB KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ tens of uA into NB, enough to turn the mirror fully on
+XMK NB KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ pulls NB low during the ramp (7.8 uA peak at tt on a 1 us ramp)
 XMD KICK NA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ outruns XCK's current only once NA is near its live value
 
 * output legs

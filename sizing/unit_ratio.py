@@ -1,59 +1,58 @@
 #!/usr/bin/env python3
 """T_u of a ten-unit chain at the fine current and at a quarter of it: python3 sizing/unit_ratio.py"""
-import os
 import re
 import subprocess
 import sys
 from multiprocessing import Pool
 from pathlib import Path
-def mos(name,d,g,s,b,k,w,l):
-    a=w*0.29; p=2*(w+0.29)
-    return f"{name} {d} {g} {s} {b} sky130_fd_pr__{k}fet_01v8 W={w:g} L={l:g} as={a:.4g} ad={a:.4g} ps={p:.4g} pd={p:.4g}"
-def deck(p, corner=("tt",1.8,27)):
-    proc,vdd,temp=corner
-    u=[".subckt unit IN OUT VBN VBP VDD VSS",
-       mos("XP1","N1","IN","VDD","VDD","p",p['wp1'],0.15),
-       mos("XN1","N1","IN","S1","VSS","n",p['wn1'],0.15),
-       mos("XNS","S1","VBN","VSS","VSS","n",p['wns'],p['lns']),
-       mos("XPS","S2","VBP","VDD","VDD","p",p['wps'],p['lps']),
-       mos("XP2","OUT","N1","S2","VDD","p",p['wp2'],0.15),
-       mos("XN2","OUT","N1","VSS","VSS","n",p['wn2'],0.15),
-       f"CW OUT VSS {p.get('cw',1)}f",".ends unit"]
-    chain="\n".join(f"X{k} O{k-1} O{k} VBN VBP VDD 0 unit" for k in range(1,11))
-    return f"""chain
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice {proc}
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from unit_chain import DEFAULTS, LIB, mos, unit  # noqa: E402
+
+
+def deck(p, corner):
+    process, vdd, temp = corner
+    chain = "\n".join(f"X{k} O{k-1} O{k} VBN VBP VDD 0 unit" for k in range(1, 11))
+    return f"""ten-unit chain at I and at I/4
+.lib {LIB} {process}
 .temp {temp}
 .option reltol=1e-4
-{chr(10).join(u)}
+{unit(p)}
+
 .param ib={p['i']}
 VDD VDD 0 {vdd}
+
+* replica bias from an ideal current, as in unit_chain.py
 IREF VDD DN {{ib}}
-{mos("XDN","DN","DN","0","0","n",p['wns'],p['lns'])}
-{mos("XMN","DP","DN","0","0","n",p['wns'],p['lns'])}
-{mos("XDP","DP","DP","VDD","VDD","p",p['wps'],p['lps'])}
+{mos("XDN", "DN", "DN", "0", "0", "n", p['wns'], p['lns'])}
+{mos("XMN", "DP", "DN", "0", "0", "n", p['wns'], p['lns'])}
+{mos("XDP", "DP", "DP", "VDD", "VDD", "p", p['wps'], p['lps'])}
 EBN VBN 0 DN 0 1
 EBP VBP 0 DP 0 1
+
 VIN O0 0 PWL(0 0 1n 0 1.1n {vdd})
 {chain}
+
 .control
 save v(o3) v(o8)
 foreach r 1 4
   if $r = 4
-    alterparam ib={p['i']/4}
+    alterparam ib={p['i'] / 4}
     reset
     tran 5p 25n
   else
     tran 5p 10n
   end
-  meas tran a WHEN v(o3)={vdd/2} RISE=1
-  meas tran b WHEN v(o8)={vdd/2} RISE=1
-  let t = (b-a)/5*1e12
+  meas tran a WHEN v(o3)={vdd / 2} RISE=1
+  meas tran b WHEN v(o8)={vdd / 2} RISE=1
+  let t = (b - a) / 5 * 1e12
   echo "res $r $&t"
   destroy all
 end
 .endc
 .end
 """
+
 
 BASE = dict(i=20e-6, wp1=0.42, wn1=0.42, wns=2, lns=1, wp2=0.84, wps=4, lps=1, wn2=0.42)
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.62, -40), "ff": ("ff", 1.98, 85)}
@@ -76,7 +75,7 @@ RUNS = Path("/tmp/unit_ratio")
 
 def one(case):
     name, corner, changes = case
-    p = {**BASE, **changes}
+    p = {**DEFAULTS, **BASE, **changes}
     folder = RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")

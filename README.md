@@ -30,7 +30,7 @@ numpy model, which is not built yet. Each figure names the `signoff` run that ma
 
 | row | figure | limit | status |
 |---|---|---|---|
-| LSB, fine, tt | 107.0 ps | 90 to 110 ps | met |
+| LSB, fine, tt | 107.0 ps | 90 to 110 ps | met on the schematic; the row asks for the extracted core, which is not drawn |
 | LSB, coarse, tt | 239.9 ps | 360 to 440 ps | missed |
 | 63-unit path sigma/mean, tt, 30 samples | 0.0144 | ≤ 0.00397 | missed |
 | settling after power-up, worst corner | 0.096 % (ss_cold) | ≤ 2 % | met |
@@ -40,9 +40,18 @@ numpy model, which is not built yet. Each figure names the `signoff` run that ma
 | whole converter, worst code off the line, tt | 0.36 LSB | ≤ 1 LSB | met |
 | whole converter, worst code off the line, every corner | 0.45 LSB (ff_hot) | ≤ 1 LSB | met |
 
-All figures come from one `signoff run signoff/tdc.toml` of these circuits (schematic,
-34 minutes of wall time and 154 CPU minutes on 8 cores). The offset, the LSB at the
-corners and every model and logic row were not measured in that run.
+All figures come from one `signoff run signoff/tdc.toml` of the committed circuits
+(schematic, 34 minutes of wall time and 154 CPU minutes on 8 cores). The offset, the LSB
+at the corners and every model and logic row were not measured in that run.
+
+A later `signoff sim signoff/tdc.toml offset --corner tt --samples 0` (schematic, no
+mismatch) put the sign threshold at +0.12 ps, or 0.0011 LSB. The mismatch samples and
+the other corners of that row have not been run since its netlist was mended.
+
+The plot below is `make sim` at tt, a fine-range sweep of the whole converter with its
+logic (schematic). Each point is one frame's code against its input.
+
+![code against input, fine range, tt](doc/sweep_tt.png)
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -119,7 +128,15 @@ CI (`.ci/run`) installs the Python packages of `requirements.txt` and the Debian
 packages it uses, and then runs `make test`. It needs ngspice, Yosys, Icarus Verilog and
 `signoff` on the path, and the SKY130 kit under `$PDK_ROOT`.
 
-The whole sign-off run took 34 minutes of wall time. The convert bench takes about 25 CPU minutes a corner at tt, and settle about 2.5 minutes a corner. `.ci/run` has not yet been timed on a clean clone.
+| bench | CPU time | run |
+|---|---|---|
+| whole sign-off | 154 min (34 min wall on 8 cores) | `signoff run`, all benches and corners |
+| lsb | 4.1 min at tt | `signoff sim ... lsb --corner tt` |
+| settle | 2.2 to 2.6 min a corner | `signoff sim ... settle`, tt, ss_cold and ff_hot |
+| convert | about 25 min at tt | `signoff sim ... convert --corner tt`, with an earlier bias of the same size of netlist |
+
+The other benches' times were not recorded separately. `.ci/run` has not yet been
+timed on a clean clone.
 
 ## Layout of the repository
 
