@@ -1,5 +1,5 @@
 * current-starved inverter pair, rising output edge starved
-.subckt tdc_unit IN OUT VBN VBP VDD VSS
+.subckt tdc_unit IN OUT VBN VBP RST VDD VSS
 XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ reset edge only; minimum, to keep the input load small
 XN1 N1 IN S1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch; wider switches raise the coarse/fine ratio but slow the fine unit (sizing/unit_ratio.txt, s rows)
 XNS S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ starving, copy of the bias diode; L=1 for matching, W=2 keeps S1's charge sharing small
