@@ -1,61 +1,105 @@
 * constant-gm current reference with a four-to-one range mirror
 .subckt tdc_iref RANGE IOUT VDD VSS
 
-* PMOS mirror, two units a branch
-XP3A NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit, 2 uA; L=4 for supply rejection
-XP3B NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XP4A NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XP4B NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
+* PMOS mirror, 16 units a branch at 2.5 uA each
+* The NB diode bank (XPB) gives the largest share of the output spread, because its
+* threshold reaches the output through the core and the legs alike, so it has the most area.
+* All three banks have W/L = 0.75, so the mirror ratios hold by count to about 1 %.
+XPA1 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit; W/L 0.75 keeps NB 0.25 V up at ss_cold, L=18 for matching
+XPA2 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA3 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA4 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA5 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA6 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA7 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA8 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA9 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA10 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA11 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA12 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA13 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA14 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA15 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPA16 NA NB VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=18 as=3.915 ad=3.915 ps=27.58 pd=27.58 $ unit
+XPB1 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit; W/L as XPA, the longest L in the bin for the largest share
+XPB2 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB3 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB4 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB5 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB6 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB7 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB8 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB9 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB10 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB11 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB12 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB13 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB14 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB15 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
+XPB16 NB NB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=20 as=4.35 ad=4.35 ps=30.58 pd=30.58 $ unit
 
-* NMOS pair, one unit against four
-XN1 NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit; L=4 for output resistance
-XN2A NB NA NR VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit, K = 4
-XN2B NB NA NR VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit, K = 4
-XN2C NB NA NR VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit, K = 4
-XN2D NB NA NR VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit, K = 4
-XR NR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40.75 $ about 20 kohm, 4 uA a branch at tt
+* NMOS pair, K = 16 by W/L at equal area
+* XNA1 to XNA4 are two in series and two in parallel, because the model bins end at L = 20.
+XNA1 NA NA NM VSS sky130_fd_pr__nfet_01v8 W=26 L=13 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ W/L 1 each, 2 as a whole, sets 0.36 V of overdrive for I*R near 0.26 V at tt
+XNA2 NM NA VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=13 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ as XNA1
+XNA3 NA NA NM VSS sky130_fd_pr__nfet_01v8 W=26 L=13 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ as XNA1
+XNA4 NM NA VSS VSS sky130_fd_pr__nfet_01v8 W=26 L=13 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ as XNA1
+XNB1 NB NA NR VSS sky130_fd_pr__nfet_01v8 W=26 L=6.5 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ W/L 32 as a whole, K = 16, same area as XN1
+XNB2 NB NA NR VSS sky130_fd_pr__nfet_01v8 W=26 L=6.5 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ as XNB1
+XNB3 NB NA NR VSS sky130_fd_pr__nfet_01v8 W=26 L=6.5 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ as XNB1
+XNB4 NB NA NR VSS sky130_fd_pr__nfet_01v8 W=26 L=6.5 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ as XNB1
+XNB5 NB NA NR VSS sky130_fd_pr__nfet_01v8 W=26 L=6.5 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ as XNB1
+XNB6 NB NA NR VSS sky130_fd_pr__nfet_01v8 W=26 L=6.5 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ as XNB1
+XNB7 NB NA NR VSS sky130_fd_pr__nfet_01v8 W=26 L=6.5 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ as XNB1
+XNB8 NB NA NR VSS sky130_fd_pr__nfet_01v8 W=26 L=6.5 as=7.54 ad=7.54 ps=52.58 pd=52.58 $ as XNB1
+
+* resistor, about 6.5 kohm
+* w = 14 for matching, and the length trims I_fine as 1/R^2.
+XR1 NR NR1 VSS sky130_fd_pr__res_high_po w=14 l=45
+XR2 NR1 NR2 VSS sky130_fd_pr__res_high_po w=14 l=45
+XR3 NR2 NR3 VSS sky130_fd_pr__res_high_po w=14 l=45
+XR4 NR3 NR4 VSS sky130_fd_pr__res_high_po w=14 l=45
+XR5 NR4 NR5 VSS sky130_fd_pr__res_high_po w=14 l=45
+XR6 NR5 VSS VSS sky130_fd_pr__res_high_po w=14 l=45
 
 * start-up
-* XSU holds the dead state off in DC. It conducts only while NB is near VDD and NA low,
-* and live it sits several hundred millivolts below threshold at every corner.
-* On its own it hands over at a few tens of nanoamperes and the loop then needs
-* microseconds to grow, so the supply ramp also kicks NB low through XCK and XMK
-* until NA is live and XMD clears KICK. No path carries current once the loop is live.
+* XSU holds the dead state off in DC and sits well below threshold once live. On a
+* supply ramp XCK lifts KICK, and XMK pulls NB down to its live level within the ramp,
+* because NB carries tens of pF of mirror gate. XMD clears KICK once NA is live.
 XSU VDD NB NA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak and long, for low leakage when live
-XCK KICK VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, KICK follows a 1 us ramp against XMD
-XMK NB KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ pulls NB low during the ramp (7.8 uA peak at tt on a 1 us ramp)
-XMD KICK NA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ outruns XCK's current only once NA is near its live value
+XCK KICK VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, several times the gate of XMK
+XMK NB KICK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 100 uA late in a 1 us ramp, so NB moves a volt within the ramp
+XMD KICK NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ outruns XCK's current only once NA is near its live value
 
 * output legs
-* Each leg copies one PMOS unit, so it carries half a core branch (2 uA at tt).
-* I_fine counts all twelve legs and coarse keeps XO1, XO2 and XO9, so the ratio is four by count.
-* To move I_fine in steps of 8 uA, add or remove legs in fours (one fixed, three on RANGE),
-* and trim between steps with XR's length (the current goes as 1/R^2).
-XO1 IOUT NB S1 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO2 IOUT NB S2 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO3 IOUT NB S3 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO4 IOUT NB S4 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO5 IOUT NB S5 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO6 IOUT NB S6 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO7 IOUT NB S7 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO8 IOUT NB S8 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO9 IOUT NB S9 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO10 IOUT NB S10 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO11 IOUT NB S11 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
-XO12 IOUT NB S12 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit
+* Each leg copies one unit, 2.5 uA at tt, so I_fine is 30 uA by 12 legs and coarse keeps XO1 to XO3.
+* Twelve legs set the fine LSB near 100 ps at tt with the unit's sizes.
+* To move I_fine in 10 uA steps, add or remove legs in fours (one on FX, three on SW).
+XO1 FX NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit; W/L as XPB, L=16 for matching
+XO2 FX NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO3 FX NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO4 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO5 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO6 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO7 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO8 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO9 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO10 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO11 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO12 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
 
-* source switches
-* XS1, XS2 and XS9 are always on, so every leg sees the same series drop.
-XS1 S1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ full VDD on the gate, about 2 mV at 2 uA
-XS2 S2 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1
-XS3 S3 RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1, off in coarse
-XS4 S4 RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1, off in coarse
-XS5 S5 RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1, off in coarse
-XS6 S6 RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1, off in coarse
-XS7 S7 RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1, off in coarse
-XS8 S8 RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1, off in coarse
-XS9 S9 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1, always on
-XS10 S10 RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1, off in coarse
-XS11 S11 RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1, off in coarse
-XS12 S12 RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ as XS1, off in coarse
+* range steering
+* RANGE moves only the drains of XO4 to XO12, from IOUT to VSS, so NB and the legs'
+* sources see no step. FX passes an always-on copy of the switches to keep the drops equal.
+XIP RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inverter
+XIN RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ inverter
+XFN FX VDD IOUT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ always on, carries a quarter
+XFP FX VSS IOUT VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ always on; IOUT sits near 1 V, so both halves are needed
+XSN1 SW RANGEB IOUT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XFN, on in fine
+XSP1 SW RANGE IOUT VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ as XFP, on in fine
+XSN2 SW RANGEB IOUT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XSN1
+XSP2 SW RANGE IOUT VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ as XSP1
+XSN3 SW RANGEB IOUT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as XSN1
+XSP3 SW RANGE IOUT VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ as XSP1
+XSD SW RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ dump, on in coarse
 .ends tdc_iref

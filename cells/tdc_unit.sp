@@ -1,10 +1,23 @@
-* current-starved inverter pair, rising output edge starved
-.subckt tdc_unit IN OUT VBN VBP RST VDD VSS
-XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ reset edge only; minimum, to keep the input load small
-XN1 N1 IN S1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch; wider switches raise the coarse/fine ratio but slow the fine unit (sizing/unit_ratio.txt, s rows)
-XNS S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ starving, copy of the bias diode; L=1 for matching, W=2 keeps S1's charge sharing small
-XPS S2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ starving, copy of the VBP diode, twice the NMOS width for the mobility
-XP2 OUT N1 S2 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ switch, twice XN1 for the mobility
-XN2 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ reset edge; its contention with XPS sets the slope of T_u against current
+* precharged, current-starved delay unit with a CMOS sense inverter
+.subckt tdc_unit IN OUT VBN RST VDD VSS
+
+* local active-low reset
+XRP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XRN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* timed node X
+XPC X RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ precharge, off for the whole window
+XEN X RSTB M VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cuts the starving path in reset, when IN can still be high and would fight the precharge
+XSW M IN S VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ switch; narrower ones hold S low while IN rises and slow the start
+
+* M is precharged with X, or it would take its charge from X when RST falls
+* The IN-gated device waits until IN is low, so the precharge never meets the starving current.
+XPM1 K IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off while IN is high
+XPM2 M RSTB K VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off for the whole window
+XNS S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ starving, source on the rail; 3 um2 for 0.95 % at gm/ID about 5, equal to every segment of the VBN diode
+
+* sense inverter
+XIP OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ switching point 0.87 V at tt, 0.74 V at ss_cold, 0.98 V at ff_hot
+XIN OUT X VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 CW OUT VSS 1f $ wire estimate to the next unit
 .ends tdc_unit

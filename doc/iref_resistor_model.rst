@@ -1,5 +1,5 @@
-Reference: the fixed-width poly resistor reads differently in the two model sets
-===============================================================================
+Reference: the poly resistor's model and its mismatch
+=====================================================
 
 The first cut of ``tdc_iref`` used ``sky130_fd_pr__res_high_po_0p35`` with l = 12. In a
 plain ngspice run with ``sky130.lib.spice tt`` it gave 14.7 µA of fine output, and under
@@ -9,8 +9,11 @@ length and 590 Ω a contact), while the combined models that signoff loads map i
 the scalable ``res_high_po`` at w = 0.35 (about 1.0 kΩ per µm and one 680 Ω head). The
 current goes as 1/R², so the 10 % in resistance became 20 % in current.
 
-The resistor is now the scalable ``sky130_fd_pr__res_high_po`` at w = 0.69, which both
-model sets describe alike apart from a 2.5 % difference in sheet resistance (317 against
-325 Ω/sq). That difference still shows as 24.9 µA in ``sizing/iref_sweep.txt`` against
-24.0 µA in the settle bench, both at tt, 1.8 V and twelve legs. XR's length is trimmed against
-the settle bench, because signoff judges with the combined models.
+The resistor is now the scalable ``sky130_fd_pr__res_high_po``, six segments of
+14 × 45 µm. The sizing runs (``sizing/iref.toml``) and the mismatch runs use the same
+combined models and corner headers as signoff, so XR's length is trimmed in those.
+
+The combined models give the resistor body a mismatch of 2.06 %·µm over √(W·L) and each
+head 6.3 % over √W. At w = 14 the head is about 25 Ω of each 1.1 kΩ segment, so its
+mismatch does not show. The older 3.55 %·µm, which the plan quotes, is kept only as a
+comment in the kit's ``models_global.spice``.

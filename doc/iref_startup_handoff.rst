@@ -1,31 +1,35 @@
-Reference: a start-up device alone lets go too early
-====================================================
+Reference: start-up of a reference with tens of pF on NB
+========================================================
 
 The first start-up was XSU alone, an NMOS from VDD into NA with its gate on NB. It turns
-off once NB − NA falls below its threshold. On a 1 µs ramp at tt it did so while the loop
-still carried a few tens of nA (NA at 0.45 V, NB at 1.0 V). From there the loop grows by
-its own gain of four in weak inversion, slowly because NB carries several picofarads of
-gate, and the fine output was still 100 % off its live value 5 µs after power-up (settle
-bench with the provisional bias, schematic, tt). A wider XSU (1/1 or 2/0.5 instead of
-0.42/4) still left the output short of its live value until 4.3 to 4.8 µs into the run,
-because NB follows XSU down and switches it off sooner. Its threshold cannot be lowered
-much either, since NB − NA of the live loop rises to about +0.2 V at ff, 85 °C and 1.98 V.
+off once NB − NA falls below its threshold, and on a 1 µs ramp it did so while the loop
+still carried a few tens of nA. From there the loop grows by its own gain in weak
+inversion, slowly because NB carries the mirror's gate, and the output was still 100 %
+off its live value 5 µs after power-up. A wider XSU did not help, because NB follows XSU
+down and switches it off sooner.
 
-The fix is a kick that does not depend on the loop's own voltages. The supply ramp
-couples onto KICK through the 200 fF XCK, KICK drives XMK, which pulls NB low until the
-mirror is fully on, and XMD, gated by NA, clears KICK only once NA is near its live
-value. The output now settles within 0.6 µs of the end of a 1 µs ramp at every corner
-of ``sizing/iref_startup.txt``. With constant supply every device of the kick is off, so
-the reference draws no start-up current. The planted fault ``startup_kick_dropped``
-leaves XMK out.
+The fix is a kick that does not depend on the loop's voltages. The supply ramp couples
+onto KICK through the 200 fF XCK, KICK drives XMK, which pulls NB low, and XMD, gated by
+NA, clears KICK once NA is near its live value. With constant supply every device of the
+kick is off, so it draws no current.
+
+The matched mirror now puts about 12,000 µm² of PMOS gate on NB. Its gate capacitance
+follows VDD, so during a 1 µs ramp XMK has to sink about 100 µA to hold NB down, and
+XMK is 2/1. A 4/1 XMK pulled NB below its live level and overshot the output by three
+times (1 µs ramp, ss_cold, scratch runs of the schematic), and the tail took longer to
+die. Without XMK the reference stays at zero current through every power-up run of the
+settle bench at ss_cold, which is the planted fault ``startup_kick_dropped``.
+
+The tail after the kick decays with the loop's own time constant, about 0.6 µs at ss_cold,
+because NB's capacitance is driven by the diode bank at 23 µA. The output is within 2 %
+2.08 µs after the end of a 1 µs ramp at tt, 2.23 µs at ss_cold and 1.16 µs at ff_hot
+(``sizing/iref_settle.txt``). The budget for the reference alone is 2 µs at ss_cold, so it
+is missed by 0.23 µs. The settle bench, which reads the starving current behind the
+bias 5 µs after the ramp, is met at every corner with wide margin. On a 50 µs ramp the
+reference is settled when the ramp ends. More core current or a smaller NB would close
+the gap, and both cost elsewhere (supply current, or matching).
 
 XSU stays, because the kick does nothing without a rising supply, and it keeps the
-zero-current state from being a DC solution. From that state at full supply it restarts
-the loop within 1 µs at tt and ss and at ff from 27 °C up. At ff and −40 °C it falls
-into the same slow weak-inversion state and needs 8 µs at 1.98 V and 109 µs at 1.62 V
-(``sizing/iref_startup.txt`` and ``sizing/iref_slowstart.txt``, twelve legs). A wider
-XSU does not cure this (4/0.5 still needs 90 µs at 1.62 V, combined ff models). The
-reference is only left without a current by a supply event, and a supply that comes
-back from below about 1 V ramps KICK again, so the datasheet's full power-up after a
-brown-out covers it. A start-up that compares mirrored currents would restart fast from
-any state, at the cost of a standing current.
+zero-current state from being a DC solution. Its recovery from that state at full
+supply has not been rerun for this cell. A supply that comes back from below about 1 V
+ramps KICK again, so the datasheet's full power-up after a brown-out covers it.
