@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tdc.toml
 
-.PHONY: all decks check-decks test pytest signoff sim timing sizing clean
+.PHONY: all decks check-decks layout test pytest signoff sim timing kick crossings clean
 
-all: ctrl check-decks
+all: ctrl check-decks layout
 
 include rtl/ctrl.mk
 
@@ -16,6 +16,14 @@ decks:
 
 check-decks:
 	$(PYTHON) scripts/make_frame_decks.py --check
+
+# leaf cells' layouts, drawn into build/gds and never committed
+LAYOUT_CELLS := tdc_mutex tdc_steer
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/draw.py
+	$(PYTHON) layout/draw.py $* --out build/gds
 
 # tests and sign-off, as CI runs them
 test: all pytest signoff
@@ -41,6 +49,23 @@ sim: all
 timing:
 	$(SIGNOFF) sim $(CONFIG) stage_timing --corner tt
 	$(SIGNOFF) sim $(CONFIG) stage_timing --corner ss_cold
+
+# the step on VBN during a full-scale path, with its first and last unit delays
+kick:
+	$(SIGNOFF) sim $(CONFIG) kick --corner tt
+	$(SIGNOFF) sim $(CONFIG) kick --corner ss_cold
+
+# the shortest bench of each block at the crossings of the corner ranges, outside CI
+CROSSINGS := ff_hot_low ss_passive_low ff_passive_high
+CROSSING_BENCHES := settle stage_timing lsb offset
+
+crossings: all
+	@mkdir -p build/crossings
+	@failed=0; for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || failed=1; \
+	  echo "== $$corner"; grep -E '^(row|[a-z_]+ [a-z_]+:)' build/crossings/$$corner.log; \
+	done; exit $$failed
 
 clean:
 	rm -rf build

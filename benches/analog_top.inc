@@ -1,4 +1,4 @@
-* analog top with its controls from sources, for the matching and offset benches
+* analog top with its controls from sources, for the path benches
 * range 0 fine, 1 coarse; START at tstart, STOP at tstart + tin
 .include $ROOT/cells/tdc_line.sp
 .include $ROOT/cells/tdc_stages.sp
@@ -6,8 +6,8 @@
 
 * supply and controls through 500 ohm with 100 ps edges
 VDD VDD 0 {vdd}
-VRST RSTS 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)
-VARM ARMS 0 PWL(0 0 10n 0 10.1n {vdd})
+VRST RSTS 0 PWL(0 {vdd} 3n {vdd} 3.1n 0)
+VARM ARMS 0 PWL(0 0 5n 0 5.1n {vdd})
 VRNG RNGS 0 {range*vdd}
 VSTA STAS 0 PWL(0 0 {tstart} 0 {tstart+0.1n} {vdd})
 VSTO STOS 0 PWL(0 0 {tstart+tin} 0 {tstart+tin+0.1n} {vdd})

@@ -25,8 +25,8 @@ VSTA_fine STA_fine 0 PWL(
 + 21.100n {vddd}
 + 43.000n {vddd}
 + 43.100n 0
-+ 71.000n 0
-+ 71.100n {vddd}
++ 71.500n 0
++ 71.600n {vddd}
 + 93.000n {vddd}
 + 93.100n 0
 + 121.000n 0
@@ -53,10 +53,6 @@ VSTA_fine STA_fine 0 PWL(
 + 371.100n {vddd}
 + 393.000n {vddd}
 + 393.100n 0
-+ 471.500n 0
-+ 471.600n {vddd}
-+ 493.000n {vddd}
-+ 493.100n 0
 + )
 VSTO_fine STO_fine 0 PWL(
 + 0 0
@@ -64,8 +60,8 @@ VSTO_fine STO_fine 0 PWL(
 + 18.150n {vddd}
 + 43.000n {vddd}
 + 43.100n 0
-+ 73.850n 0
-+ 73.950n {vddd}
++ 74.450n 0
++ 74.550n {vddd}
 + 93.000n {vddd}
 + 93.100n 0
 + 120.550n 0
@@ -80,72 +76,72 @@ VSTO_fine STO_fine 0 PWL(
 + 222.350n {vddd}
 + 223.250n {vddd}
 + 223.350n 0
-+ 251.000n 0
-+ 251.100n {vddd}
-+ 293.000n {vddd}
-+ 293.100n 0
-+ 334.000n 0
-+ 334.100n {vddd}
++ 308.200n 0
++ 308.300n {vddd}
 + 343.000n {vddd}
 + 343.100n 0
-+ 358.000n 0
-+ 358.100n {vddd}
++ 351.000n 0
++ 351.100n {vddd}
 + 393.000n {vddd}
 + 393.100n 0
-+ 474.450n 0
-+ 474.550n {vddd}
-+ 493.000n {vddd}
-+ 493.100n 0
 + )
 VSTA_coarse STA_coarse 0 PWL(
 + 0 0
-+ 45.000n 0
-+ 45.100n {vddd}
++ 33.500n 0
++ 33.600n {vddd}
 + 93.000n {vddd}
 + 93.100n 0
-+ 145.000n 0
-+ 145.100n {vddd}
++ 133.500n 0
++ 133.600n {vddd}
 + 193.000n {vddd}
 + 193.100n 0
-+ 245.000n 0
-+ 245.100n {vddd}
++ 233.500n 0
++ 233.600n {vddd}
 + 293.000n {vddd}
 + 293.100n 0
-+ 345.000n 0
-+ 345.100n {vddd}
++ 333.500n 0
++ 333.600n {vddd}
 + 393.000n {vddd}
 + 393.100n 0
-+ 445.000n 0
-+ 445.100n {vddd}
++ 433.500n 0
++ 433.600n {vddd}
 + 493.000n {vddd}
 + 493.100n 0
-+ 545.000n 0
-+ 545.100n {vddd}
++ 533.500n 0
++ 533.600n {vddd}
 + 593.000n {vddd}
 + 593.100n 0
++ 633.500n 0
++ 633.600n {vddd}
++ 693.000n {vddd}
++ 693.100n 0
 + )
 VSTO_coarse STO_coarse 0 PWL(
 + 0 0
-+ 33.200n 0
-+ 33.300n {vddd}
++ 21.700n 0
++ 21.800n {vddd}
 + 93.000n {vddd}
 + 93.100n 0
-+ 156.600n 0
-+ 156.700n {vddd}
++ 145.100n 0
++ 145.200n {vddd}
 + 193.000n {vddd}
 + 193.100n 0
-+ 240.400n 0
-+ 240.500n {vddd}
++ 228.900n 0
++ 229.000n {vddd}
 + 293.000n {vddd}
 + 293.100n 0
-+ 348.400n 0
-+ 348.500n {vddd}
++ 336.900n 0
++ 337.000n {vddd}
 + 393.000n {vddd}
 + 393.100n 0
-+ 508.000n 0
-+ 508.100n {vddd}
++ 508.100n 0
++ 508.200n {vddd}
 + 593.000n {vddd}
 + 593.100n 0
++ 603.500n 0
++ 603.600n {vddd}
++ 693.000n {vddd}
++ 693.100n 0
 + )
 * the unused range's sources see an open switch of 1 Gohm, so the pins see 500 ohm
 RSTAF STA_fine START {500 + range*1e9}
@@ -173,7 +169,7 @@ alterparam range=0
 reset
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
-tran 1n 504.0n
+tran 1n 454.0n
 let supply = v(vdd)[0]
 meas tran s_code6 FIND v(code6) AT=53.0n
 meas tran s_code5 FIND v(code5) AT=53.0n
@@ -194,7 +190,7 @@ meas tran s_code1 FIND v(code1) AT=103.0n
 meas tran s_code0 FIND v(code0) AT=103.0n
 meas tran s_valid FIND v(valid) AT=103.0n
 meas tran s_err FIND v(err) AT=103.0n
-echo "rec frame range=fine index=1 t_in=2.850e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=1 t_in=2.950e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=153.0n
 meas tran s_code5 FIND v(code5) AT=153.0n
 meas tran s_code4 FIND v(code4) AT=153.0n
@@ -244,7 +240,7 @@ meas tran s_code1 FIND v(code1) AT=353.0n
 meas tran s_code0 FIND v(code0) AT=353.0n
 meas tran s_valid FIND v(valid) AT=353.0n
 meas tran s_err FIND v(err) AT=353.0n
-echo "rec frame range=fine index=6 t_in=13.000e-9 expect=pos_sat code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=6 t_in=-12.800e-9 expect=neg_sat code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=403.0n
 meas tran s_code5 FIND v(code5) AT=403.0n
 meas tran s_code4 FIND v(code4) AT=403.0n
@@ -254,7 +250,7 @@ meas tran s_code1 FIND v(code1) AT=403.0n
 meas tran s_code0 FIND v(code0) AT=403.0n
 meas tran s_valid FIND v(valid) AT=403.0n
 meas tran s_err FIND v(err) AT=403.0n
-echo "rec frame range=fine index=7 t_in=-13.000e-9 expect=neg_sat code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=fine index=7 t_in=0 expect=pos_sat code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=453.0n
 meas tran s_code5 FIND v(code5) AT=453.0n
 meas tran s_code4 FIND v(code4) AT=453.0n
@@ -265,22 +261,12 @@ meas tran s_code0 FIND v(code0) AT=453.0n
 meas tran s_valid FIND v(valid) AT=453.0n
 meas tran s_err FIND v(err) AT=453.0n
 echo "rec frame range=fine index=8 t_in=0 expect=none code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
-meas tran s_code6 FIND v(code6) AT=503.0n
-meas tran s_code5 FIND v(code5) AT=503.0n
-meas tran s_code4 FIND v(code4) AT=503.0n
-meas tran s_code3 FIND v(code3) AT=503.0n
-meas tran s_code2 FIND v(code2) AT=503.0n
-meas tran s_code1 FIND v(code1) AT=503.0n
-meas tran s_code0 FIND v(code0) AT=503.0n
-meas tran s_valid FIND v(valid) AT=503.0n
-meas tran s_err FIND v(err) AT=503.0n
-echo "rec frame range=fine index=9 t_in=2.950e-9 expect=ordinary code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 destroy all
 alterparam range=1
 reset
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
-tran 1n 604.0n
+tran 1n 704.0n
 let supply = v(vdd)[0]
 meas tran s_code6 FIND v(code6) AT=103.0n
 meas tran s_code5 FIND v(code5) AT=103.0n
@@ -331,7 +317,7 @@ meas tran s_code1 FIND v(code1) AT=503.0n
 meas tran s_code0 FIND v(code0) AT=503.0n
 meas tran s_valid FIND v(valid) AT=503.0n
 meas tran s_err FIND v(err) AT=503.0n
-echo "rec frame range=coarse index=4 t_in=52.000e-9 expect=pos_sat code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=coarse index=4 t_in=0 expect=pos_sat code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 meas tran s_code6 FIND v(code6) AT=603.0n
 meas tran s_code5 FIND v(code5) AT=603.0n
 meas tran s_code4 FIND v(code4) AT=603.0n
@@ -341,7 +327,17 @@ meas tran s_code1 FIND v(code1) AT=603.0n
 meas tran s_code0 FIND v(code0) AT=603.0n
 meas tran s_valid FIND v(valid) AT=603.0n
 meas tran s_err FIND v(err) AT=603.0n
-echo "rec frame range=coarse index=5 t_in=-37.000e-9 expect=neg_sat code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+echo "rec frame range=coarse index=5 t_in=-25.400e-9 expect=neg_sat code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
+meas tran s_code6 FIND v(code6) AT=703.0n
+meas tran s_code5 FIND v(code5) AT=703.0n
+meas tran s_code4 FIND v(code4) AT=703.0n
+meas tran s_code3 FIND v(code3) AT=703.0n
+meas tran s_code2 FIND v(code2) AT=703.0n
+meas tran s_code1 FIND v(code1) AT=703.0n
+meas tran s_code0 FIND v(code0) AT=703.0n
+meas tran s_valid FIND v(valid) AT=703.0n
+meas tran s_err FIND v(err) AT=703.0n
+echo "rec frame range=coarse index=6 t_in=-30.000e-9 expect=pos_sat code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 destroy all
 .endc
 .end

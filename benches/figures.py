@@ -136,6 +136,9 @@ def path_delay(record):
     t_start, t_stop, t_d, t_p = (record.number(key) for key in ("t_start", "t_stop", "t_d", "t_p"))
     if t_stop <= t_start:
         raise FigureError(f"STOP ({t_stop:g} s) does not follow START ({t_start:g} s), on {record.where()}")
+    if t_d <= t_start or t_p <= t_stop:
+        raise FigureError(f"an output edge comes before its input edge (D {t_d:g} s after START {t_start:g} s, "
+                          f"P {t_p:g} s after STOP {t_stop:g} s), on {record.where()}")
     delay = (t_d - t_start) - (t_p - t_stop)
     if delay <= 0:
         raise FigureError(f"the D path is {delay:g} s longer than the P path, which no working converter gives, on {record.where()}")
@@ -150,6 +153,17 @@ def lsb_figures(text):
 def path63_figures(text):
     by_range = one_per_range(records(text, "lsb"), "lsb", ranges=("fine",))
     return {"delay_ps": path_delay(by_range["fine"]) * 1e12}
+
+
+def unit_delay(record):
+    """Mean unit delay in seconds of a line record, (t_leave - t_enter) / units."""
+    units = record.integer("units")
+    if units < 1:
+        raise FigureError(f"units={units} on {record.where()}")
+    t_enter, t_leave = record.number("t_enter"), record.number("t_leave")
+    if t_leave <= t_enter:
+        raise FigureError(f"the edge leaves the line ({t_leave:g} s) before it enters ({t_enter:g} s), on {record.where()}")
+    return (t_leave - t_enter) / units
 
 
 # Conversions
@@ -365,31 +379,43 @@ def sign_decision(found, t_in):
     return first_a
 
 
-def find_threshold(decide, low=-1e-9, high=1e-9, resolution=0.05e-12, max_runs=30):
+def find_threshold(decide, low=-20e-12, high=20e-12, limit=1e-9, growth=3, resolution=0.1e-12, max_runs=30):
     """The input where decide(t_in) turns from False (STOP first) to True (START first), by bisection.
 
-    Both ends are tried first and count as runs. The search stops once the bracket is no wider than
-    resolution, and fails if max_runs would be exceeded before that.
+    Both ends are tried first. While they agree, the next bracket starts at the far end of the last one,
+    on the threshold's side, and is growth times as wide, until it holds the threshold or reaches
+    +/-limit. The search stops once the bracket is no wider than resolution, and fails if it would take
+    more than max_runs runs.
     """
-    if not high > low or resolution <= 0 or max_runs < 2:
-        raise FigureError(f"no search from {low:g} to {high:g} s to {resolution:g} s in {max_runs} runs")
+    if not -limit <= low < high <= limit or resolution <= 0 or growth < 1 or max_runs < 2:
+        raise FigureError(f"no search from {low:g} to {high:g} s within {limit:g} s to {resolution:g} s in {max_runs} runs")
     runs = 0
 
     def ask(t_in):
         nonlocal runs
+        if runs >= max_runs:
+            raise FigureError(f"{runs} runs left a bracket of {(high - low) * 1e12:g} ps, wider than {resolution * 1e12:g} ps")
         runs += 1
         return bool(decide(t_in))
 
     at_low, at_high = ask(low), ask(high)
-    if at_low == at_high:
+    while at_low == at_high:
         side = "START" if at_low else "STOP"
-        raise FigureError(f"both {low:g} s and {high:g} s read {side} first, so no threshold lies between them")
+        if (low <= -limit) if at_low else (high >= limit):
+            raise FigureError(f"both {low:g} s and {high:g} s read {side} first, so no threshold lies within {limit:g} s")
+        width = high - low
+        if at_low:
+            high, at_high = low, at_low
+            low = max(-limit, low - growth * width)
+            at_low = ask(low)
+        else:
+            low, at_low = high, at_high
+            high = min(limit, high + growth * width)
+            at_high = ask(high)
     if at_low:
         raise FigureError(f"{low:g} s reads START first and {high:g} s STOP first, so the sign is inverted")
 
     while high - low > resolution:
-        if runs >= max_runs:
-            raise FigureError(f"{runs} runs left a bracket of {(high - low) * 1e12:g} ps, wider than {resolution * 1e12:g} ps")
         middle = (low + high) / 2
         if ask(middle):
             high = middle

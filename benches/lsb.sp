@@ -1,5 +1,5 @@
 LSB of both ranges from the 63-unit path
-.param range=0 tin=12.6n tstart=13n
+.param range=0 tin=26n tstart=8n
 .include $ROOT/benches/analog_top.inc
 .option reltol=1e-4 trtol=1 klu
 .save v(vdd) v(start) v(stop) v(xdut.d0) v(xdut.p0) v(g6) v(g5) v(g4) v(g3) v(g2) v(g1) v(g0)

@@ -1,4 +1,4 @@
-"""Zero-input offset of the fine range: the sign stage's threshold found by bisection, over that run's LSB."""
+"""Zero-input offset of the fine range: the sign threshold of the front, over the LSB of line8 in the same sample."""
 
 import os
 import re
@@ -10,11 +10,17 @@ import figures
 from figures import FigureError
 
 ROOT = Path(__file__).resolve().parents[1]
-TEMPLATE = ROOT / "benches" / "offset_deck.sp"
-FINE = 0
-LSB_INPUT = 12.6e-9
+FRONT = ROOT / "benches" / "offset_front.sp"
+LINE = ROOT / "benches" / "offset_line8.sp"
 TIMEOUT_SECONDS = 300
-RESOLUTION = 0.25e-12
+
+# bisection on the front, in seconds
+# The first bracket is off centre because at a corner without mismatch both tracks are exactly
+# alike, and an input of exactly zero then leaves the MUTEX balanced for the whole run.
+BRACKET = (-19.7e-12, 20.3e-12)
+WIDEST = 1e-9
+RESOLUTION = 0.1e-12
+MAX_RUNS = 30
 
 _SPICE_ERROR = re.compile(
     r"^\s*(?:error\b(?!\s*=)|fatal\b)|^\s*\.?meas\w*\s.*\bfailed!|simulation\(s\) aborted|timestep too small|"
@@ -28,13 +34,15 @@ def spice_errors(text):
     return [match.group(0).strip() for match in re.finditer(r"^.*$", text, re.M) if _SPICE_ERROR.search(match.group(0))]
 
 
-def fill_template(template, header, netlist, root, t_in, range_select=FINE):
-    """The deck for one run. Only the five placeholders are replaced, so SPICE expressions in braces stay."""
-    for needed in ("{header}", "{netlist}", "{t_in}"):
-        if needed not in template:
-            raise FigureError(f"the offset deck template has no {needed}")
-    values = {"{header}": str(header), "{netlist}": str(netlist), "{root}": str(root),
-              "{t_in}": f"{t_in:.12e}", "{range}": str(range_select)}
+def fill_template(template, header, netlist, root, t_in=None):
+    """The deck for one run. Only the single-word placeholders are replaced, so SPICE expressions in braces stay."""
+    needed = ["{header}", "{netlist}"] + ([] if t_in is None else ["{t_in}"])
+    for placeholder in needed:
+        if placeholder not in template:
+            raise FigureError(f"the offset deck template has no {placeholder}")
+    values = {"{header}": str(header), "{netlist}": str(netlist), "{root}": str(root)}
+    if t_in is not None:
+        values["{t_in}"] = f"{t_in:.12e}"
     for placeholder, value in values.items():
         template = template.replace(placeholder, value)
     return template
@@ -65,28 +73,39 @@ def run_ngspice(deck, log, timeout=TIMEOUT_SECONDS):
     return done.stdout
 
 
-def measure_offset(simulate, note=lambda line: None):
-    """zero_ps (signed), zero_lsb (unsigned, in that run's LSB) and lsb_ps. simulate(t_in) runs the template at one input and returns its log."""
-    log = simulate(LSB_INPUT)
-    if not figures.sign_decision(figures.records(log, "sign"), LSB_INPUT):
-        raise FigureError(f"the run at t_in {LSB_INPUT:g} s reads STOP first")
-    by_range = figures.one_per_range(figures.records(log, "lsb"), "lsb", ranges=("fine",))
-    lsb = figures.path_delay(by_range["fine"]) / figures.PATH_UNITS
-    note(f"run at t_in {LSB_INPUT:.6e} s: LSB {lsb * 1e12:.4f} ps")
+def same_draw(record, first):
+    """Fail unless the record's bias voltage equals the first run's, which shows that both runs drew the same mismatch."""
+    if record.number("vbn") != first.number("vbn"):
+        raise FigureError(f"VBN reads {record.value('vbn')} V on {record.where()} and {first.value('vbn')} V in the "
+                          f"first front run, so the runs of this sample did not draw the same mismatch")
+
+
+def measure_offset(simulate_front, simulate_line, note=lambda line: None):
+    """zero_ps (signed), zero_lsb (unsigned, in this sample's LSB) and lsb_ps.
+
+    simulate_line() runs line8 and returns its log, and simulate_front(t_in) runs the front at one input.
+    """
+    found = figures.one_per_range(figures.records(simulate_line(), "line"), "line", ranges=("fine",))
+    lsb = figures.unit_delay(found["fine"])
+    note(f"line8 run: LSB {lsb * 1e12:.4f} ps")
+    first = {}
 
     def decide(t_in):
-        first = figures.sign_decision(figures.records(simulate(t_in), "sign"), t_in)
-        note(f"run at t_in {t_in:.6e} s: {'START' if first else 'STOP'} first")
-        return first
+        sign = figures.records(simulate_front(t_in), "sign")
+        decision = figures.sign_decision(sign, t_in)
+        same_draw(sign[0], first.setdefault("run", sign[0]))
+        note(f"front run at t_in {t_in:.6e} s: {'START' if decision else 'STOP'} first, VBN {sign[0].value('vbn')} V")
+        return decision
 
-    threshold = figures.find_threshold(decide, resolution=RESOLUTION)
+    threshold = figures.find_threshold(decide, *BRACKET, limit=WIDEST, resolution=RESOLUTION, max_runs=MAX_RUNS)
     return {"zero_ps": threshold * 1e12, "zero_lsb": abs(threshold) / lsb, "lsb_ps": lsb * 1e12}
 
 
 class DeckRunner:
-    """simulate() for measure_offset: fills the template and runs ngspice, one numbered deck a run."""
+    """Fills one template and runs ngspice on it, one numbered deck a run."""
 
-    def __init__(self, template, header, netlist, folder, timeout=TIMEOUT_SECONDS):
+    def __init__(self, name, template, header, netlist, folder, timeout=TIMEOUT_SECONDS):
+        self.name = name
         self.template = template
         self.header = header
         self.netlist = netlist
@@ -94,29 +113,31 @@ class DeckRunner:
         self.timeout = timeout
         self.count = 0
 
-    def __call__(self, t_in):
+    def __call__(self, t_in=None):
         self.count += 1
-        deck = self.folder / f"offset_{self.count:02d}.sp"
+        deck = self.folder / f"{self.name}_{self.count:02d}.sp"
         deck.write_text(fill_template(self.template, self.header, self.netlist, ROOT, t_in))
         return run_ngspice(deck, deck.with_suffix(".log"), self.timeout)
 
 
 def main(argv=None):
     args = sys.argv[1:] if argv is None else list(argv)
-    template_path = Path(args[0]) if args else TEMPLATE
+    if len(args) not in (0, 2):
+        print("offset.py: give both templates (front and line8) or neither", file=sys.stderr)
+        return 2
+    front_path, line_path = (Path(arg) for arg in args) if args else (FRONT, LINE)
     try:
         settings = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("dir", "header", "netlist")}
         missing = [f"SIGNOFF_{name.upper()}" for name, value in settings.items() if not value]
         if missing:
             raise FigureError(f"{', '.join(missing)} not set")
-        if not template_path.is_file():
-            raise FigureError(f"{template_path} is missing")
-        for name in ("header", "netlist"):
-            if not Path(settings[name]).is_file():
-                raise FigureError(f"{settings[name]} is missing")
+        for path in (front_path, line_path, Path(settings["header"]), Path(settings["netlist"])):
+            if not path.is_file():
+                raise FigureError(f"{path} is missing")
 
-        runner = DeckRunner(template_path.read_text(), settings["header"], settings["netlist"], settings["dir"])
-        found = measure_offset(runner, note=lambda line: print(line, file=sys.stderr, flush=True))
+        runners = [DeckRunner(name, path.read_text(), settings["header"], settings["netlist"], settings["dir"])
+                   for name, path in (("front", front_path), ("line", line_path))]
+        found = measure_offset(*runners, note=lambda line: print(line, file=sys.stderr, flush=True))
     except FigureError as error:
         print(f"offset.py: {error}", file=sys.stderr)
         return 1

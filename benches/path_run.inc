@@ -1,24 +1,27 @@
 * transient of each range in $ranges (0 fine, 1 coarse) with START first, and its path record
+* T_in covers 63 units at 2.5 times the nominal T_u (250 ps fine, 1000 ps coarse) and the seven
+* stages' own delays (8.5 to 14 ns at ss_cold), so START takes every D track at any corner, and
+* each transient ends at least 5 ns after the P edge leaves stage0 at that T_u.
 .control
 foreach r $ranges
   if $r = 0
     set rname = fine
     alterparam range=0
-    alterparam tin=12.6n
+    alterparam tin=26n
     reset
-    tran 100p 40n
+    tran 100p 50n
   else
     set rname = coarse
     alterparam range=1
-    alterparam tin=50.4n
+    alterparam tin=80n
     reset
-    tran 100p 110n
+    tran 100p 116n
   end
   let half = v(vdd)[0]/2
   meas tran edge_start WHEN v(start)=$&half RISE=1
   meas tran edge_stop WHEN v(stop)=$&half RISE=1
-  meas tran edge_d WHEN v(xdut.d0)=$&half RISE=1
-  meas tran edge_p WHEN v(xdut.p0)=$&half RISE=1
+  meas tran edge_d WHEN v(xdut.d0)=$&half RISE=1 TD=$&edge_start
+  meas tran edge_p WHEN v(xdut.p0)=$&half RISE=1 TD=$&edge_stop
   let last = length(v(g6)) - 1
   let a6 = v(g6)[last]
   let a5 = v(g5)[last]

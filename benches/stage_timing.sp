@@ -9,7 +9,7 @@ VRST RSTS 0 PWL(0 {vdd} 3n {vdd} 3.1n 0)
 RRST RSTS RST 500
 VRNG RANGE 0 0
 XI RANGE IREF VDD 0 tdc_iref
-XB IREF VBN VBP VDD 0 tdc_bias
+XB IREF VBN VDD 0 tdc_bias
 
 * order 0: A leads by lead; order 1: B leads
 VA AS 0 PWL(0 0 {tstart+order*lead} 0 {tstart+order*lead+0.1n} {vdd})
@@ -18,7 +18,7 @@ RA AS A 500
 RB BS B 500
 
 * stage0 has every stage's waits, MUTEX, steer and output units; the lines come after the steer
-XST A B VBN VBP RST D P QA QB VDD 0 tdc_stage0
+XST A B VBN RST D P QA QB VDD 0 tdc_stage0
 * next stage's inputs and the logic's capture inputs
 XLD D LDW LDM VDD 0 tdc_wait
 XLP P LPW LPM VDD 0 tdc_wait

@@ -91,39 +91,39 @@ VSTO_fine STO_fine 0 PWL(
 + )
 VSTA_coarse STA_coarse 0 PWL(
 + 0 0
-+ 45.000n 0
-+ 45.100n {vddd}
++ 33.500n 0
++ 33.600n {vddd}
 + 93.000n {vddd}
 + 93.100n 0
-+ 145.000n 0
-+ 145.100n {vddd}
++ 133.500n 0
++ 133.600n {vddd}
 + 193.000n {vddd}
 + 193.100n 0
-+ 245.000n 0
-+ 245.100n {vddd}
++ 233.500n 0
++ 233.600n {vddd}
 + 293.000n {vddd}
 + 293.100n 0
-+ 345.000n 0
-+ 345.100n {vddd}
++ 333.500n 0
++ 333.600n {vddd}
 + 393.000n {vddd}
 + 393.100n 0
 + )
 VSTO_coarse STO_coarse 0 PWL(
 + 0 0
-+ 50.000n 0
-+ 50.100n {vddd}
++ 38.500n 0
++ 38.600n {vddd}
 + 93.000n {vddd}
 + 93.100n 0
-+ 150.000n 0
-+ 150.100n {vddd}
++ 138.500n 0
++ 138.600n {vddd}
 + 193.000n {vddd}
 + 193.100n 0
-+ 250.000n 0
-+ 250.100n {vddd}
++ 238.500n 0
++ 238.600n {vddd}
 + 293.000n {vddd}
 + 293.100n 0
-+ 350.000n 0
-+ 350.100n {vddd}
++ 338.500n 0
++ 338.600n {vddd}
 + 393.000n {vddd}
 + 393.100n 0
 + )
@@ -153,7 +153,7 @@ alterparam range=0
 reset
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
-tran 1n 404.0n
+tran 1n 396.0n
 let supply = v(vdd)[0]
 wrdata supply_fine.txt i(vdd) i(vddd)
 echo "rec supply range=fine t0=45.0e-9 t1=395.0e-9 frames=7"
@@ -162,7 +162,7 @@ alterparam range=1
 reset
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
-tran 1n 404.0n
+tran 1n 396.0n
 let supply = v(vdd)[0]
 wrdata supply_coarse.txt i(vdd) i(vddd)
 echo "rec supply range=coarse t0=95.0e-9 t1=395.0e-9 frames=3"

@@ -21,20 +21,21 @@ the grant, 10 % of its complement), which must be at least 1.3 at ss_cold. The s
      - D − P skew (ps)
    * - tt
      - A first
-     - 2.75
-     - −0.44
+     - 2.76
+     - −0.38
    * - tt
      - B first
      - 2.76
-     - −0.20
+     - −0.29
    * - ss_cold
      - A first
-     - 2.77
-     - 0.27
+     - 2.78
+     - −0.43
    * - ss_cold
      - B first
      - 2.78
-     - −0.07
+     - −0.43
 
 These come from the schematic, in runs of ``signoff sim signoff/tdc.toml stage_timing``
-with the fine range, I_fine = 24 µA. The ff_hot corner and the coarse range were not run.
+with the precharged unit and the fine range (I_fine = 30 µA at tt). The ff_hot corner and
+the coarse range were not run.

@@ -10,34 +10,36 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK = 10.0
 FIRST_EDGE = 5.0
 FRAME_CYCLES = {"fine": 5, "coarse": 10}
-# START sits at a fixed slot after ARM rises, so that STOP can lead by twice
-# full scale in the fine range and a missing STOP still converts in the window
-START_SLOT = {"fine": 16.0, "coarse": 40.0}
+# START sits at a fixed slot after ARM rises, so that STOP can lead by full scale and a
+# missing STOP still converts inside the window at the slow corner
+START_SLOT = {"fine": 16.0, "coarse": 28.5}
 EDGE = 0.1
 SAMPLE_AFTER_CAPTURE = 8.0
 
 # (expect, t_in in ns or None, shape); shape: level, pulse (1 ns on both pins),
-# stop_early (STOP high before ARM rises), none (no edge), late (START 0.5 ns after its slot)
+# start_only (no STOP), stop_early (STOP high before ARM rises), none (no edge),
+# late (START 0.5 ns after its slot)
 CONVERT = {
     "fine": [
         ("ordinary", -2.95, "level"),
-        ("ordinary", 2.85, "level"),
+        ("ordinary", 2.95, "late"),
         ("ordinary", -0.45, "level"),
         ("ordinary", 0.35, "level"),
         ("ordinary", 1.25, "pulse"),
+        ("pos_sat", None, "start_only"),
+        ("neg_sat", -12.8, "level"),
         ("pos_sat", None, "stop_early"),
-        ("pos_sat", 13.0, "level"),
-        ("neg_sat", -13.0, "level"),
         ("none", None, "none"),
-        ("ordinary", 2.95, "late"),
     ],
+    # STOP of the -30 ns input comes 1.5 ns before ARM rises, so the frame reads as a missing STOP
     "coarse": [
         ("ordinary", -11.8, "level"),
         ("ordinary", 11.6, "level"),
         ("ordinary", -4.6, "level"),
         ("ordinary", 3.4, "level"),
-        ("pos_sat", 52.0, "level"),
-        ("neg_sat", -37.0, "level"),
+        ("pos_sat", None, "start_only"),
+        ("neg_sat", -25.4, "level"),
+        ("pos_sat", -30.0, "level"),
     ],
 }
 SWEEP = {
@@ -64,6 +66,8 @@ def edges(rng, index, t_in, shape):
     start = arm + START_SLOT[rng] + (0.5 if shape == "late" else 0.0)
     if shape == "none":
         return None, None
+    if shape == "start_only":
+        return (start, release), None
     if shape == "stop_early":
         return (start, release), (arm - 4.0, release)
     stop = start + t_in
@@ -73,6 +77,9 @@ def edges(rng, index, t_in, shape):
 
 
 def pwl(name, node, pulses):
+    times = [time for pulse in pulses for time in pulse]
+    if any(later <= earlier + EDGE for earlier, later in zip([-EDGE] + times, times)):
+        raise ValueError(f"the edges of {name} overlap or run backwards: {times}")
     points = ["0 0"]
     for rise, fall in pulses:
         points += [f"{rise:.3f}n 0", f"{rise + EDGE:.3f}n {{vddd}}", f"{fall:.3f}n {{vddd}}", f"{fall + EDGE:.3f}n 0"]
@@ -134,7 +141,7 @@ def deck(title, cases, supply):
     out += [f".save {saves}", "", ".control"]
     for rng, frames, starts, stops in runs:
         last_arm, last_capture = frame_times(rng, len(frames) - 1)
-        stop_time = last_capture + SAMPLE_AFTER_CAPTURE + 1.0
+        stop_time = last_capture + (1.0 if supply else SAMPLE_AFTER_CAPTURE + 1.0)
         out += [f"alterparam range={0 if rng == 'fine' else 1}", "reset",
                 "* an operating point that fails voids the run here, before tran can fall back to a transient one",
                 "op",

@@ -128,6 +128,25 @@ def test_lsb_subtracts_each_edge_own_input_time():
         "fine_ps": pytest.approx(90.0, abs=1e-3), "coarse_ps": pytest.approx(410.0, abs=1e-3)}
 
 
+@pytest.mark.parametrize("fine_unit, coarse_unit", [(250e-12, 1000e-12), (50e-12, 200e-12)])
+def test_lsb_at_the_bench_inputs(fine_unit, coarse_unit):
+    # the bench's inputs (26 ns fine, 80 ns coarse from START at 8 ns) at 2.5 and 0.5 times the nominal T_u,
+    # with 9 ns of stage delays on both tracks
+    fine = lsb_line("fine", 8e-9, 34e-9, 8e-9 + 70 * fine_unit + 9e-9, 34e-9 + 7 * fine_unit + 9e-9)
+    coarse = lsb_line("coarse", 8e-9, 88e-9, 8e-9 + 70 * coarse_unit + 9e-9, 88e-9 + 7 * coarse_unit + 9e-9)
+    assert figures.lsb_figures(f"{fine}\n{coarse}\n") == {
+        "fine_ps": pytest.approx(fine_unit * 1e12, rel=1e-4), "coarse_ps": pytest.approx(coarse_unit * 1e12, rel=1e-4)}
+
+
+@pytest.mark.parametrize("edges", [
+    (10e-9, 22.6e-9, 9e-9, 22.8e-9),
+    (10e-9, 22.6e-9, 16.5e-9, 22.5e-9),
+])
+def test_lsb_output_before_its_input_fails(edges):
+    with pytest.raises(FigureError, match="comes before its input edge"):
+        figures.path_delay(figures.records(lsb_line("fine", *edges), "lsb")[0])
+
+
 def test_lsb_d_path_shorter_than_p_fails():
     line = lsb_line("fine", 10e-9, 22.6e-9, 10e-9 + 100e-12, 22.6e-9 + 200e-12)
     with pytest.raises(FigureError, match="longer than the P path"):
@@ -181,6 +200,34 @@ def test_path63_grant_low_fails():
     line = lsb_line("fine", 10e-9, 22.6e-9, 10e-9 + 63 * 90e-12, 22.6e-9, grants=(1, 1, 1, 1, 1, 1, 0))
     with pytest.raises(FigureError, match="qa0 low"):
         figures.path63_figures(line)
+
+
+# Unit delay of a line
+
+def line_record(t_enter, t_leave, units=8):
+    return figures.records(f"rec line range=fine units={units} t_enter={spice(t_enter)} t_leave={spice(t_leave)} "
+                           f"vdd=1.8 vbn=0.9\n", "line")[0]
+
+
+@pytest.mark.parametrize("unit", [100e-12, 250e-12, 37.5e-12])
+def test_unit_delay_of_known_line(unit):
+    assert figures.unit_delay(line_record(4.15e-9, 4.15e-9 + 8 * unit)) == pytest.approx(unit, rel=1e-5)
+
+
+def test_unit_delay_divides_by_its_own_count():
+    assert figures.unit_delay(line_record(4e-9, 5.6e-9, units=16)) == pytest.approx(100e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("record, message", [
+    (lambda: line_record(5e-9, 4.2e-9), "leaves the line"),
+    (lambda: line_record(4e-9, 4e-9), "leaves the line"),
+    (lambda: line_record(4e-9, 5e-9, units=0), "units=0"),
+    (lambda: line_record(4e-9, 5e-9, units=2.5), "not a whole number"),
+    (lambda: figures.records("rec line range=fine units=8 t_enter=4E-09\n", "line")[0], "has no t_leave"),
+])
+def test_unit_delay_bad_record_fails(record, message):
+    with pytest.raises(FigureError, match=message):
+        figures.unit_delay(record())
 
 
 # Code reading and the fitted line
