@@ -57,7 +57,8 @@ covering part is not built yet, the row says so and the part is listed in
      - A small-signal settling budget misses the large-signal charge of the decoupling
        and the coarse range's lower current, so coarse power-up takes 5 to 18 µs.
      - breaks settle rows
-     - 2 % within 3 µs at ss_cold, large signal, both ranges, VBN and VBP.
+     - 2 % within 3 µs at ss_cold, large signal, both ranges, on every bias line (VBN
+       only, since the unit lost its PMOS starving device).
      - ``settle`` on N and P replicas, both ranges, both ramps, both directions
    * - F8
      - With stage8 alone drawn, the offset and most units stay schematic.
@@ -121,12 +122,11 @@ covering part is not built yet, the row says so and the part is listed in
        conflicts in the same way.
      - breaks function at corners
      - ARM rises with RST's fall at the start of cycle 1, so the window is 40 ns fine
-       and 90 ns coarse. START has one slot, 16 ns after ARM fine and 40 ns coarse.
-       A missing STOP from there ends in time for T_u up to 210 ps fine and 590 ps
-       coarse, which is the design's T_u budget at ss_cold. In the coarse range STOP
-       may lead by at most 37 ns, since an earlier STOP falls before the window.
-     - ``convert`` places START at its slot in every frame; at ss_cold through
-       function_corners
+       and 90 ns coarse. START has one slot, 16 ns after ARM fine and 28.5 ns coarse
+       (R4). STOP may lead by at most 13.0 ns fine and 25.5 ns coarse, since an earlier
+       STOP falls before the receivers open and reads as a missing STOP (V5).
+     - ``convert`` places START at its slot in every frame, with a missing STOP and STOP
+       leading by 12.8 ns fine and 25.4 ns coarse in both ranges; function_corners
    * - S2
      - ARM is internal and no output marks the frame, so the user cannot place START,
        and VALID has no stated timing.
@@ -143,3 +143,185 @@ covering part is not built yet, the row says so and the part is listed in
      - The final value comes from the live operating point at the same corner and
        range, and the run fails if the transient's end differs from it by more than 2 %.
      - ``settle``
+
+Review of the first landed circuits
+-----------------------------------
+
+The first whole-converter cut was then read as netlists and figures (R1 to R6), its changed
+plan was reviewed again (V1 to V5), the landed reference and bias were run over mismatch
+(R7), and the budgets were recomputed once more (B1 to B3). Where a row is still open, the
+part is listed in ``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The static unit's restoring devices fight the starved edges, so T_u ≈ 69 ps +
+       800 ps·µA/I, the coarse/fine ratio is 2.2, and the coarse LSB is 240 ps at tt.
+     - breaks lsb rows
+     - A precharged unit with one timed edge, its restoring devices off for the whole
+       window. Its sense inverter still lags the slow ramp by a time that does not scale as
+       1/I, which has a floor near half of T_u at 100 ps in this kit, so the ratio stays
+       near 2 (``doc/unit_precharged.rst``). lsb_coarse_typ and lsb_coarse_corners stay open.
+     - ``sizing/chain.txt`` (ten-unit chain at three corners); ``lsb`` at every corner
+   * - R2
+     - Starving devices in moderate inversion give 6 to 7 % per unit, path63 0.0144.
+     - breaks path63
+     - The starving device is 6/0.5 µm in strong inversion, sized from the gm/I_D table;
+       σ(T_u)/T_u is 0.86 % at tt and 1.08 % at ss_cold in a fixed-seed chain, and path63
+       reads 0.0024 over 30 samples.
+     - ``sizing/gmid.txt``, ``sizing/chain.txt``; ``path63`` (30 samples)
+   * - R3
+     - The 12.6 ns lsb input no longer spans 63 units at ss_cold, so no figure is printed.
+     - breaks lsb rows as checks
+     - T_in is 26 ns fine and 80 ns coarse with START at 8 ns, enough for T_u up to 2.5
+       times nominal.
+     - ``lsb`` at ss_cold; ``doc/offset_bench.rst`` (a slowed copy at 312 and 937 ps)
+   * - R4
+     - With the coarse START at 40 ns and T_u at 800 ps, a missing STOP ends after the
+       window.
+     - breaks function at corners
+     - The coarse START slot is 28.5 ns after ARM.
+     - ``convert`` at every corner, missing STOP in both ranges
+   * - R5
+     - offset simulated the whole top 16 times a sample, 96 of CI's 193 CPU minutes.
+     - wastes CI time
+     - The bisection runs the front alone (receivers, the sign stage's waits, MUTEX and
+       steer with the first units as loads) from a bracket of tens of picoseconds that
+       widens while both ends agree, and the LSB comes from one line8 run.
+     - ``offset``'s CPU time in the README
+   * - R6
+     - No gm/I_D table in ``sizing/``.
+     - minor
+     - A gm/I_D sweep of nfet_01v8 and pfet_01v8 at the lengths in use, with its threshold
+       spread from a fixed-seed run.
+     - ``sizing/gmid.py``, ``sizing/gmid.txt``
+   * - R7
+     - The shared current spreads by 2.5 to 3.4 % over mismatch and reaches path63 one to
+       one.
+     - breaks path63
+     - The reference has K = 16, I·R of 0.26 V and area in its pair, mirror, legs and
+       resistor (0.14 % over 30 samples). The VBN diode is 45 copies of the starving device
+       in three series strings (0.17 %). Together 0.32 % with the replicas' own σ/8, and
+       path63 reads 0.0024.
+     - ``sizing/spread.txt``, ``sizing/chain_bias_mismatch.txt``; ``path63``
+   * - V1
+     - The reference was swept with typical resistors only, and the corners move it to 0.62
+       and 1.56 times tt.
+     - breaks lsb corner rows
+     - The reference is swept with the resistor corners (0.571 and 1.70 times tt at the
+       locked corners), and the unit's threshold scales with VDD.
+     - ``sizing/iref_corners.txt``; ``lsb`` at every corner
+   * - V2
+     - A static unit's restoring devices are gated by its own slow nodes and fight the edge.
+     - breaks lsb coarse rows
+     - The precharge device is gated by the unit's inverted RST, and an enable device in
+       series with the switch cuts the starving path in reset.
+     - ``sizing/chain.txt`` (ratio at ff_hot, coarse)
+   * - V3
+     - A starving device with its source on the switched node draws charge from VBN and
+       keeps it, so line32 slows along its length.
+     - breaks function, dnl
+     - The starving device keeps its source on VSS.
+     - ``make kick``: 0.44 mV at tt, first and last units of line32 within 3 %
+       (``doc/bias_kick.rst``)
+   * - V4
+     - σ(T_u) counted the starving device only, not the device that ends the swing.
+     - breaks dnl budget
+     - σ(T_u) is measured on a chain with mismatch on every device (0.86 % at tt). The
+       split into starving device, sense inverter and capacitance was not measured.
+     - ``sizing/chain.txt``
+   * - V5
+     - With START at 28.5 ns coarse, a STOP that leads by more than 25.5 ns is not seen.
+     - breaks function as benched
+     - The input range is stated (13.0 ns fine, 25.5 ns coarse). −12.8 and −25.4 ns must
+       read −64 and a coarse −30 ns input reads +63.
+     - ``convert``; README, "Frame timing"
+   * - B1
+     - A reference sized for 0.2 % cannot settle: tens of pF on NB at 4 µA a branch.
+     - breaks settle rows
+     - The core runs at 40 µA a branch, RANGE steers the legs' drains, and the kick is
+       sized for NB's charge. The reference alone settles to 2 % in 2.2 µs at ss_cold after
+       a 1 µs ramp, just over its 2 µs budget; settle_powerup and settle_range are met.
+     - ``settle`` at every corner; ``sizing/iref_settle.txt``
+   * - B2
+     - At 1.26 % per unit and a 0.15 LSB offset, the ±0 code widths break the DNL at the
+       worst corner.
+     - breaks dnl
+     - σ(T_u) ≤ 1.2 % at every corner. The chain reads 0.86, 1.08 and 1.04 % at tt,
+       ss_cold and ff_hot.
+     - ``sizing/chain.txt``; dnl waits for the model
+   * - B3
+     - A typical fine LSB of 108 ps reads 200 ps at ss_cold.
+     - breaks lsb corner rows
+     - The reference's leg count sets the typical LSB near 100 ps (102.6 ps at tt on the
+       schematic, 179.2 ps at ss_cold).
+     - ``lsb`` at tt and ss_cold; the extracted figure waits for the drawn core
+
+Review of the precharged unit
+-----------------------------
+
+A reviewer with no part in the design then read the changed circuits and benches and ran
+small probes of its own (schematic, tt, ss_cold and ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The node M between the enable device and the switch held 0 V after a unit fired and
+       its charge after an idle frame, so a unit timed 95.3 ps after a firing frame and
+       117.4 ps after an idle one (fine, tt), and +2.95 ns read 30 after a normal frame and
+       25 after a frame with no edges.
+     - breaks function, dnl, model agreement
+     - M is precharged with X in reset, through a PMOS pair that waits for IN to fall.
+     - ``benches/unit_history.sp``: the three histories agree to 0.01 % at tt, ss_cold and
+       ff_hot
+   * - C2
+     - The single-shot benches (lsb, path63, offset's line8, kick, stage timing, the
+       chains) timed the first window after the operating point, 6 to 13 % off the
+       converter's steady state.
+     - breaks lsb rows as checks
+     - Removed by C1's fix, since the first window now equals every later one.
+     - ``benches/unit_history.sp``; ``convert``'s fitted fine LSB against ``lsb``
+   * - C3
+     - function_typ and function_corners failed and were not in the pending list, so CI
+       would end in SIGNOFF FAIL.
+     - breaks a check
+     - After C1, function_typ is met at tt (0.37 LSB). function_corners stays open at
+       ss_cold and ff_hot, with the coarse LSB rows, and is listed.
+     - ``convert`` at every corner; ``signoff/pending``
+   * - C4
+     - The stage delays of a conversion are 7.8 ns at ss_cold, not the plan's 4.4 ns, so a
+       fine missing STOP ends 4.7 ns before the capture edge instead of 5 ns.
+     - minor
+     - Recorded. At the measured ss_cold fine LSB (179 ps) the last grant comes about
+       3.7 ns before capture. The logic's timing at that edge is not checked yet (its flow
+       is not built). The coarse range at its 800 ps row limit would end after the window;
+       the design's 461 ps ends near 69 ns.
+     - ``convert`` at ss_cold (missing STOP reads +63)
+   * - C5
+     - STOP leading by 25.4 ns coarse reads −64 only while the coarse LSB is at most
+       403 ps, and ss_cold reaches 461 ps.
+     - breaks function at ss_cold
+     - None in this cut. The case stays as specified and fails at ss_cold. The coarse LSB
+       is out of its rows for the reason in R1, and the START slot stays at 28.5 ns.
+     - ``convert`` at ss_cold; listed under function_corners
+   * - C6
+     - The reference's corner table and spread table held an older reference's figures,
+       and the pending reasons and some documents were stale.
+     - minor
+     - ``sizing/iref_corners.txt`` and ``sizing/spread.txt`` rerun on the committed cells,
+       pending reasons and documents rewritten.
+     - ``signoff sim sizing/spread.toml spread --samples 30``

@@ -18,35 +18,64 @@ START -> rx --A--> stage32 (sign) -> stage16 -> stage8 -> stage4 -> stage2 -> st
 STOP  -> rx --B-->   |  D: line w + 1 unit,  P: 1 unit, from every stage to the next
                      v
                 QA, QB grants (14) ------------------------------> tdc_ctrl -> CODE[6:0], VALID, ERR
-RANGE -> tdc_ctrl -> tdc_iref (x4 mirror) -> tdc_bias -> VBN, VBP to every unit
+RANGE -> tdc_ctrl -> tdc_iref (x4 mirror) -> tdc_bias -> VBN to every unit
 CLK, RST_N -> tdc_ctrl -> RST, ARM (to the receivers, MUTEXes and steers; ARM also a pin)
 ```
+
+## Design
+
+Each delay unit is precharged. In reset its node X (and the node M below its enable
+device) is charged to VDD. In the window a rising IN closes a switch to a starving NMOS,
+whose source sits on VSS and whose gate is the shared VBN line, and that current
+discharges X. A CMOS inverter senses X near VDD/2 and raises OUT, which starts the next
+unit. No device fights the timed edge, and every unit is its own instance. The
+starving device (6/0.5 µm) is in strong inversion, so a unit's delay spreads by about 1 %
+over mismatch.
+
+All units copy one current. The reference is a constant-gm beta multiplier (K = 16,
+I·R of 0.26 V) with matched area in its pair, mirror, output legs and resistor, and RANGE
+steers nine of its twelve output legs to VSS in the coarse range. The bias turns that
+current into VBN with a diode made of 45 copies of the starving device in three series
+strings, so the unit and the diode follow one another over the corners. The reference and
+the diode together spread the units' current by about 0.3 % over mismatch.
+
+The unit's sense inverter lags the slow ramp on X by a time that does not scale with the
+current, about two thirds of the 100 ps fine LSB. The coarse range, a quarter of the
+current, therefore reaches only about 2.1 times the fine LSB instead of four, and the
+coarse LSB misses its rows (see `doc/unit_precharged.rst` for the attempts and the floor
+behind it).
 
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire
-loads). No layout is drawn yet, so nothing is extracted, and no figure comes from the
-numpy model, which is not built yet. Each figure names the `signoff` run that made it.
+loads), in `signoff sim signoff/tdc.toml BENCH` runs of the committed circuits at the named
+corner. No layout is listed yet, so nothing is extracted, and no figure comes from the
+numpy model, which is not built yet.
 
 | row | figure | limit | status |
 |---|---|---|---|
-| LSB, fine, tt | 107.0 ps | 90 to 110 ps | met on the schematic; the row asks for the extracted core, which is not drawn |
-| LSB, coarse, tt | 239.9 ps | 360 to 440 ps | missed |
-| 63-unit path sigma/mean, tt, 30 samples | 0.0144 | ≤ 0.00397 | missed |
-| settling after power-up, worst corner | 0.096 % (ss_cold) | ≤ 2 % | met |
-| settling after a range change, worst corner | 0.147 % (ss_cold) | ≤ 2 % | met |
-| supply current, fine, tt | 159 µA | ≤ 450 µA | met |
-| supply current, coarse, tt | 79 µA | ≤ 450 µA | met |
-| whole converter, worst code off the line, tt | 0.36 LSB | ≤ 1 LSB | met |
-| whole converter, worst code off the line, every corner | 0.45 LSB (ff_hot) | ≤ 1 LSB | met |
+| LSB, fine, tt | 102.6 ps | 90 to 110 ps | met on the schematic; the row asks for the extracted core |
+| LSB, coarse, tt | 213.3 ps | 360 to 440 ps | missed |
+| LSB, fine, every corner | 67.1 (ff_hot) to 179.1 ps (ss_cold) | 50 to 200 ps | met |
+| LSB, coarse, every corner | 119.6 (ff_hot) to 461.1 ps (ss_cold) | 200 to 800 ps | missed at ff_hot |
+| zero-input offset, 5 samples at each corner | at most 0.083 LSB (ss_cold) | ≤ 0.5 LSB | met on the schematic |
+| 63-unit path sigma/mean, tt, 30 samples | 0.00242 | ≤ 0.00397 | met |
+| settling after power-up, worst corner | 0.027 % (ss_cold) | ≤ 2 % | met |
+| settling after a range change, worst corner | 0.0003 % | ≤ 2 % | met |
+| supply current, fine, tt | 321.2 µA | ≤ 450 µA | met |
+| supply current, coarse, tt | 225.0 µA | ≤ 450 µA | met |
+| whole converter, worst code off the line, tt | 0.37 LSB | ≤ 1 LSB | met |
+| whole converter, worst code off the line, every corner | 64 LSB (ss_cold), 13.2 LSB (ff_hot) | ≤ 1 LSB | missed |
 
-All figures come from one `signoff run signoff/tdc.toml` of the committed circuits
-(schematic, 34 minutes of wall time and 154 CPU minutes on 8 cores). The offset, the LSB
-at the corners and every model and logic row were not measured in that run.
+At ss_cold every conversion is right except STOP leading by 25.4 ns in the coarse range,
+which reads −57 because the coarse LSB there (461 ps) is above the 403 ps that −64 needs.
+At ff_hot the coarse LSB of 120 ps saturates the ±11.6 ns coarse inputs. Both follow from
+the coarse LSB.
 
-A later `signoff sim signoff/tdc.toml offset --corner tt --samples 0` (schematic, no
-mismatch) put the sign threshold at +0.12 ps, or 0.0011 LSB. The mismatch samples and
-the other corners of that row have not been run since its netlist was mended.
+Other figures of the same circuits: the step on VBN during a full-scale path is 0.44 mV at
+tt and 0.26 mV at ss_cold (`make kick`, `doc/bias_kick.rst`); the D − P skew of a stage is
+within 0.5 ps at tt and ss_cold (`make timing`, `doc/stage_timing.rst`); and the crossings
+of the corner ranges are in `doc/crossings.rst` (`make crossings`).
 
 The plot below is `make sim` at tt, a fine-range sweep of the whole converter with its
 logic (schematic). Each point is one frame's code against its input.
@@ -87,17 +116,19 @@ coarse.
 |---|---|---|
 | frame | 50 ns | 100 ns |
 | window (ARM high) | 40 ns | 90 ns |
-| START slot after ARM rises | 16 ns | 40 ns |
+| START slot after ARM rises | 16 ns | 28.5 ns |
 | earliest STOP after ARM rises | 3 ns | 3 ns |
 | latest STOP after START | any (later reads +63) | any (later reads +63) |
-| earliest STOP before START | 13 ns | 37 ns |
+| earliest STOP before START | 13.0 ns | 25.5 ns |
 
 START must arrive at its slot, within a few hundred picoseconds, so that both signs of
-T_in and a missing STOP still convert inside the window at the slow corner. An edge
-that arrives before ARM has been high for 3 ns is not seen, so in the coarse range a STOP
-that leads START by more than 37 ns reads as a missing STOP. The receivers arm only after
-they have seen their input low while ARM is high, so an input that is still high when
-the window opens is ignored and reads as missing.
+T_in and a missing STOP still convert inside the window at the slow corner. The input
+range is therefore bounded below: STOP may lead START by at most 13.0 ns in the fine
+range and 25.5 ns in the coarse range. An earlier STOP comes before ARM has been high for
+3 ns and is not seen, so the frame reads as a missing STOP (+63). For example, a coarse
+input of −30 ns reads +63, while −25.4 ns reads −64. The receivers arm only after they
+have seen their input low while ARM is high, so an input that is still high when the
+window opens is ignored and reads as missing.
 
 CODE, VALID and ERR change at the rising CLK edge that starts cycle 0, and hold for the
 whole next frame, so each code is read once a frame. RANGE passes a two-flop
@@ -118,25 +149,32 @@ signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the logic with Yosys to sky130_fd_sc_hd cells, writes its SPICE netlist (`build/ctrl/tdc_ctrl.spice`), and checks that the generated decks are current |
+| `make` | synthesises the logic with Yosys to sky130_fd_sc_hd cells, writes its SPICE netlist (`build/ctrl/tdc_ctrl.spice`), checks that the generated decks are current, and draws the leaf cells' layouts into `build/gds` (`make layout`) |
 | `make sim` | converts a short input sweep of the whole converter at typical and writes `build/sweep_tt.png` |
 | `make test` | the tests and sign-off, as CI runs them (`pytest` and `signoff run signoff/tdc.toml`) |
 | `make timing` | each stage's grant path against its wait, and D − P skew in both orders, at tt and ss_cold |
+| `make kick` | the step on VBN during a full-scale path, with its first and last unit delays, at tt and ss_cold |
+| `make crossings` | the shortest bench of each block at the crossings of the corner ranges (`benches/crossings.toml`) |
 | `make decks` | rewrites `benches/convert.sp`, `benches/sweep.sp` and `benches/supply.sp` from `scripts/make_frame_decks.py` |
 
 CI (`.ci/run`) installs the Python packages of `requirements.txt` and the Debian
 packages it uses, and then runs `make test`. It needs ngspice, Yosys, Icarus Verilog and
 `signoff` on the path, and the SKY130 kit under `$PDK_ROOT`.
 
-| bench | CPU time | run |
-|---|---|---|
-| whole sign-off | 154 min (34 min wall on 8 cores) | `signoff run`, all benches and corners |
-| lsb | 4.1 min at tt | `signoff sim ... lsb --corner tt` |
-| settle | 2.2 to 2.6 min a corner | `signoff sim ... settle`, tt, ss_cold and ff_hot |
-| convert | about 25 min at tt | `signoff sim ... convert --corner tt`, with an earlier bias of the same size of netlist |
+Each bench's CPU time below was read from one `signoff sim` of the committed circuits (one
+ngspice thread a run, on a busy 8-core machine), and the benches of a whole sign-off add
+up to about 130 CPU minutes.
 
-The other benches' times were not recorded separately. `.ci/run` has not yet been
-timed on a clean clone.
+| bench | CPU time | runs in a sign-off |
+|---|---|---|
+| lsb | 2.7 to 3.2 min a corner | tt, ss_cold, ff_hot |
+| path63 | 42 min for 30 samples (84 s a sample) | tt, 30 samples |
+| offset | 5.7 min for all 15 calls | tt, ss_cold, ff_hot, 5 samples each |
+| settle | 2.1 to 2.3 min a corner | tt, ss_cold, ff_hot, and again for the planted fault |
+| supply | 10 min | tt |
+| convert | 14.5 to 16.7 min a corner | tt, ss_cold, ff_hot |
+
+CI_WALL
 
 ## Layout of the repository
 
@@ -144,6 +182,7 @@ timed on a clean clone.
 |---|---|
 | `cells/` | one SPICE subcircuit a block (`tdc_unit`, `tdc_line`, `tdc_wait`, `tdc_mutex`, `tdc_steer`, `tdc_stages`, `tdc_rx`, `tdc_iref`, `tdc_bias`, `tdc_analog`, `tdc`) |
 | `rtl/` | the control logic and its synthesis rules |
+| `layout/` | the gdstk script that draws the leaf cells (`tdc_wait`, `tdc_mutex`, `tdc_steer` so far) |
 | `benches/` | ngspice decks and the scripts that turn their records into figures |
 | `sizing/` | the sweeps that the device sizes come from, with their tables |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
