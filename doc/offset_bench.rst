@@ -26,7 +26,10 @@ header, so every run of one deck in one sample sees the same circuit. The front 
 places the receivers, waits, MUTEX and steer first, in the order of the analog top, so
 they take the same draw as the converter's own front in that sample. Each front run
 prints VBN at the operating point, and ``offset.py`` fails unless every front run of a
-call prints the same value. The line8 deck draws its own reference and bias.
+call prints the same value. The line8 deck draws its own reference and bias, so the
+LSB that divides the threshold comes from a sample of the same statistics rather than
+the sample's own. The reference and bias spread the units' current by about 0.3 %
+(``sizing/spread.txt``), so zero_lsb can be off by that share of itself.
 
 We checked this on the landed circuits (schematic, tt, the front decks of samples 1 and 2
 of ``signoff sim signoff/tdc.toml offset --corner tt --samples 2``). Two runs of the
@@ -79,7 +82,12 @@ All figures come from the schematic (landed cells), fine range.
      - −3.18 to +2.14
      - 68.8 to 72.2
 
-The whole row (15 calls of ``signoff sim signoff/tdc.toml offset -j 2``) took 209 s of
+The table above was run on the landed circuits. On the precharged unit and the matched
+reference (``signoff sim signoff/tdc.toml offset --samples 5``, all three corners) the 15
+values lie between 0.0015 and 0.083 LSB, the largest at ss_cold, in 304 s of user and 38 s
+of system CPU time.
+
+On the landed circuits the whole row (15 calls of ``signoff sim signoff/tdc.toml offset -j 2``) took 209 s of
 user and 27 s of system CPU time, against 96 CPU minutes for the earlier bench that ran
 the whole analog top in every step. At tt without mismatch the whole-top bench had put
 the threshold at +0.12 ps. A maximum time step of 10 ps in place of 100 ps moved the

@@ -174,7 +174,9 @@ up to about 130 CPU minutes.
 | supply | 10 min | tt |
 | convert | 14.5 to 16.7 min a corner | tt, ss_cold, ff_hot |
 
-CI_WALL
+`.ci/run` on a clean clone with an empty HOME took 23 minutes of wall time (1394 s) on
+8 cores, and 113 CPU minutes in all, tests and sign-off included. Its sign-off ended in
+SIGNOFF OPEN, with every failing row on the pending list.
 
 ## Layout of the repository
 
