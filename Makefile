@@ -17,8 +17,8 @@ decks:
 check-decks:
 	$(PYTHON) scripts/make_frame_decks.py --check
 
-# leaf cells' layouts, drawn into build/gds and never committed
-LAYOUT_CELLS := tdc_mutex tdc_steer
+# the drawn core and its leaf cells, drawn into build/gds and never committed
+LAYOUT_CELLS := tdc_unit tdc_wait tdc_mutex tdc_steer tdc_stage8
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
@@ -31,14 +31,20 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the verdict is signoff's exit status; the pending list is printed either way
+# every configuration in signoff/, each whole; the verdict is signoff's exit status, and
+# the pending list is printed either way
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
 	@mkdir -p build
-	@$(SIGNOFF) run $(CONFIG) > build/signoff.log 2>&1; status=$$?; \
-	  cat build/signoff.log; \
-	  echo "pending items (signoff/pending):"; \
-	  grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
-	  exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/signoff.$$name.log 2>&1 || status=1; \
+	  cat build/signoff.$$name.log; \
+	done; \
+	echo "pending items (signoff/pending):"; \
+	grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending; \
+	exit $$status
 
 # a short input sweep of the whole converter at typical, plotted
 sim: all

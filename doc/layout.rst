@@ -1,26 +1,73 @@
-Leaf cell layout
-================
+Drawn core
+==========
 
-``layout/draw.py`` draws the leaf cells of the drawn core with gdstk, straight from the
-kit's layers, and ``make layout`` writes them to ``build/gds/{cell}.gds``, which is never
-committed. The wait, the MUTEX and the steer are drawn so far. The wait was drawn before
-its delay chain was widened four times (``doc/wait_matching.rst``) and must be redrawn, so
-``make layout`` draws only the MUTEX and the steer, and the figures below for the wait
-belong to its earlier sizes. The delay unit and the placement of ``tdc_stage8`` from these
-cells are drawn later (architecture, "Drawn core"). The script holds only small helpers: a rectangle
-on a named layer, a contact or via, a diffusion strip with its gates, and an N and P
-pair under one gate. Everything else is placed by hand, cell by cell.
+``tdc_stage8`` is the drawn core: the two waits, the MUTEX, the steer and the ten delay
+units of the eight-unit stage, placed from leaf cells by ``layout/draw.py``. The script
+draws every leaf cell with gdstk straight from the kit's layers and then places and
+wires the stage by hand. ``make layout`` writes ``build/gds/{cell}.gds`` for
+``tdc_unit``, ``tdc_wait``, ``tdc_mutex``, ``tdc_steer`` and ``tdc_stage8``, the stage's
+file holding the leaf cells as subcells. No GDS is committed.
 
-Row
----
+.. image:: stage8.png
 
-Every leaf cell is one row 5.44 µm high, and its width is a whole number of 0.46 µm
-sites, so the cells of a stage can be tiled side by side, mirrored or not.
+The picture is the stage as ``make layout`` draws it, shown by KLayout with the kit's
+layer colours.
+
+Floorplan
+---------
+
+The stage is four rows high. From the bottom:
 
 .. list-table::
    :header-rows: 1
 
-   * - height (µm)
+   * - row
+     - height (µm)
+     - contents
+   * - lower units
+     - 0 to 6.02
+     - dummy, U5, U6, U7, U8, U9, dummy
+   * - upper units, flipped
+     - 6.02 to 12.04
+     - dummy, U4, U3, U2, U1, UP, dummy
+   * - waits and steer
+     - 12.04 to 17.48
+     - A's wait, the steer, B's wait
+   * - MUTEX, flipped
+     - 17.48 to 22.92
+     - the MUTEX
+
+Everything above the unit rows is mirror-symmetric about the vertical line x = 0. A's
+wait sits on the left and B's wait is its mirror image on the right, each with its OUT
+next to the steer and its MT tap at the outer end. Both MT taps climb on met4 to a
+track above the MUTEX and drop onto the MUTEX inputs, so the two routes are mirror
+images. The waits reach the steer's inputs on met1 at the height of the steer's own
+input tracks.
+
+The D track leaves the steer on the left and the P track on the right, each on a met3
+run of the same length down to its first unit. U1 and UP are mirror images on either
+side of x = 0. The line then runs leftwards through U1 to U4, drops one row at the
+left end, and comes back through U5 to U8 into U9. U9 therefore sits straight under
+UP, and the two track outputs D and P leave from the same x, one row apart. Each has a
+unit's OUT pad as its only wiring in the stage (0.53 fF extracted on both).
+
+The unit rows end in a dummy unit on each side. A dummy has the unit's diffusions and
+gates with every NMOS terminal on VSS and every PMOS terminal on VDD, so LVS drops it.
+The grants come down from the MUTEX on met3, cross on met4 and land on the steer's gate
+risers. RST runs from the MUTEX through the steer's RST riser to the met2 RST track of
+both unit rows, and VBN joins the two rows' met2 VBN tracks at the left dummies. The
+supply rails of the four rows are joined by met1 around the ends of the rows.
+
+Row cells
+---------
+
+The waits, the MUTEX and the steer share one row, 5.44 µm high with its width a whole
+number of 0.46 µm sites. The unit has its own row, 6.02 µm high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - height in the 5.44 µm row (µm)
      - contents
    * - 0 to 0.48
      - VSS rail on met1 over a substrate tap (psdm) that runs the width of the cell
@@ -33,92 +80,38 @@ sites, so the cells of a stage can be tiled side by side, mirrored or not.
    * - 4.96 to 5.44
      - VDD rail on met1 over the well tap (nsdm)
 
-The n-well starts at 2.475 µm and runs to the top edge. The rails and the well run to
-both side edges and merge with the next cell's. The taps, and every device, stay
-0.18 µm inside each side edge, so two abutting cells leave 0.36 µm between taps. No
-diffusion is more than 2 µm from its tap, far inside the 6 µm that Magic's latch-up
-rule allows.
-
 Inside a cell, li1 carries the source and drain straps, the gate pads and the short
 jumpers along the channel. Met1 carries the rails, the port pads and short tracks, and
 met2 the tracks that run across a cell. Every port is labelled on met1 (68/5 text over
-68/20).
+68/20). Where two rows share a VSS rail, the stage draws one tap strip across the
+boundary, because the two cells' taps would otherwise sit 0.25 µm apart.
 
-Each transistor is one finger with exactly the W and L of its schematic. An end
-diffusion is 0.285 µm long, so an unshared source or drain extracts as 0.285·W, which
-the schematics' ``as`` and ``ad`` assume. Where two devices share a diffusion, each
-extracts with half of a 0.28 µm strip instead (for example 0.118 µm² rather than 0.24 µm²
-for a 0.84 µm steer switch).
+A device wider than its row allows is drawn as parallel fingers, which LVS merges:
+the wait's chain stages (3.36/1.68 µm) as two fingers each, and in the unit the
+enable, switch and precharge devices and the sense PMOS as two fingers, and the
+starving device as six.
 
-.. list-table::
-   :header-rows: 1
+Delay unit
+----------
 
-   * - cell
-     - size (µm)
-     - devices
-     - shared diffusions
-   * - ``tdc_wait``
-     - 12.88 × 5.44
-     - 24
-     - the sources of the first stage (XN1, XP1) and of the side branch (XNT1, XPT1)
-   * - ``tdc_mutex``
-     - 17.94 × 5.44
-     - 34
-     - none
-   * - ``tdc_steer``
-     - 9.20 × 5.44
-     - 14
-     - the output of the two switches of each track, in both rows, and the hold-down
-       chain of each output
-
-Wait
-----
-
-The wait is one row of inverters. The side branch to MT sits at the left edge and is
-drawn right to left, the ten stages of the chain run left to right to OUT at the right
-edge, and the side branch and the first stage share one source diffusion with a single
-IN pad between their gates.
-
-MUTEX
------
-
-The MUTEX is mirror-symmetric about its vertical centre line. The A side is drawn on
-the left and the B side is its exact mirror image on the right, so every device of one
-side has its partner at the same distance from the axis. From the edge inward, each side
-holds the QA buffer, the grant drivers, the metastability filter and the three NMOS and
-PMOS pairs of its NAND. The reset inverter sits on the axis with its output strap (RB)
-on the centre line, and RB reaches both NANDs on met2 along the channel.
-
-Each latch node has a pair of met2 tracks over the NMOS and a pair over the PMOS. It
-runs on the lower track of each pair on its own side and on the upper track on the
-other side, and the two nodes exchange tracks on the axis. At one crossing a node must
-pass the other on met1, so NB takes the met1 bridge in the lower pair and NA in the
-upper pair. Each node then has one bridge, and the only difference left between them is
-that one bridge lies over the substrate and the other over the well.
-
-Steer
------
-
-The steer's right half is the mirror image of its left half with A and B exchanged and
-D and P exchanged. Each half holds, from the edge inward, the hold-down chain of its
-output and the switch pair of that output, NMOS below and PMOS above a shared output
-diffusion. Input A enters the outer switch of D and the inner switch of P, and input B
-the other two, so the two inputs are mirror images of each other. The switch gates leave
-their strip under the li1 straps in the channel. GA and GAB are contacted outside each
-pair, while GB and GBB have one contact each on the axis.
-
-The inputs run on met1 across the NMOS row. Each takes the lower track on its outer side and
-the upper one on its inner side, and A crosses B on a short met2 bridge on the axis.
-D and P come out identical, since nothing but the mirror separates them.
+The unit keeps its timed node X and the small nodes M and S as short as possible,
+because each femtofarad on X or M slows the unit by 8 to 10 ps (see below). The six
+starving fingers (6/0.5 µm in all) lie in a band of their own under the timed stack,
+and S drops straight from the stack onto them. The stack is drawn as two mirrored
+fingers, S-IN-M-RSTB-X-RSTB-M-IN-S, so X is one shared drain column. The precharge
+device's two fingers share that column's poly and sit straight above it, and the sense
+inverter is the next device to the right. The precharge pair of M (XPM1, XPM2) shares its IN gate with the
+first switch finger. IN enters at the left edge, OUT leaves next to the reset inverter
+at the right edge, and VBN and RST run across the cell on met2, so abutting units join
+both.
 
 Checks
 ------
 
-The three cells were checked with a ``signoff run`` (signoff 1.6c) of a configuration of
-kind analog with corners tt, ss and ff. It lists the cells with ``layout = "build/gds/{cell}.gds"``
-and, as schematics, copies of ``cells/{cell}.sp`` without their ``CW`` wire estimates.
-Its spec check has no rows and was not judged. The layouts were those of ``make layout``
-from the script as committed.
+The run below is ``signoff run signoff/core.toml`` (signoff 1.6c) on the committed
+schematics, from which the ``CW`` wire estimates of the four drawn cells were deleted,
+with the layouts of ``make layout``. It lists the stage and the four leaf cells with their layouts, and
+``tdc_line8`` as a schematic only, because the line is drawn inside the stage.
 
 .. list-table::
    :header-rows: 1
@@ -126,71 +119,95 @@ from the script as committed.
    * - cell
      - DRC, KLayout deck and Magic full rules
      - LVS, Magic and netgen
+     - size (µm)
      - area (µm²)
-     - wiring (fF)
+   * - ``tdc_unit``
+     - no violation
+     - match
+     - 5.98 × 6.02
+     - 36.0
    * - ``tdc_wait``
      - no violation
-     - 24 devices and 5 ports match
-     - 70.07
-     - 12.95
+     - match
+     - 18.40 × 5.44
+     - 100.1
    * - ``tdc_mutex``
      - no violation
-     - 34 devices and 11 ports match
-     - 97.59
-     - 24.17
+     - match
+     - 17.94 × 5.44
+     - 97.6
    * - ``tdc_steer``
      - no violation
-     - 14 devices and 11 ports match
-     - 50.05
-     - 16.88
+     - match
+     - 9.20 × 5.44
+     - 50.0
+   * - ``tdc_stage8``
+     - no violation
+     - match
+     - 54.86 × 22.92
+     - 1257.4
 
-A row of all three cells, placed once as drawn and once mirrored left to right, passed
-both DRC decks too (``signoff run --only drc`` of a configuration that lists the row).
+The planted fault of the configuration draws the unit's sense PMOS as one finger, and
+the run's faults check reports it caught by LVS of the stage (every unit's XIP reads
+W = 1 against 2).
 
-``signoff extract`` of the same configuration gives the wiring on the nodes that the
-schematics' estimates stand for. The figures below are the sums of every wiring
-capacitance on the node in ``build/extracted/{cell}.spice``, coupling to other signals
-included, and they come from the layout, not the schematic.
+The extracted wiring below is the sum of every capacitance on the node in the stage's
+extracted netlist, coupling to other signals included. It comes from the layout.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - node
-     - schematic estimate (fF)
+   * - node
      - extracted wiring (fF)
-   * - ``tdc_wait``
-     - OUT
-     - 1
-     - 0.49
-   * - ``tdc_wait``
-     - MT
-     - 1
-     - 0.49
-   * - ``tdc_mutex``
-     - NA
-     - 0.5
-     - 4.30
-   * - ``tdc_mutex``
-     - NB
-     - 0.5
-     - 4.33
-   * - ``tdc_steer``
-     - D
-     - 1
-     - 1.09
-   * - ``tdc_steer``
-     - P
-     - 1
-     - 1.09
+   * - X of each of the ten units
+     - 1.06 to 1.09
+   * - M of each unit
+     - 0.80 to 0.82
+   * - OUT of one unit to IN of the next, in a row
+     - 1.75 to 1.76
+   * - U4 to U5, across the rows
+     - 2.11
+   * - steer to U1 (D side) and to UP (P side)
+     - 3.04 and 3.07
+   * - MUTEX latch nodes NA and NB
+     - 4.67 and 4.81
 
-The wait's figures hold only the cell's own wiring. The route to the steer and to the
-MUTEX is added when the stage is placed.
+NA and NB differ by 0.14 fF (3 %). The MUTEX alone gave 4.30 and 4.33 fF, and the rest
+is coupling to the stage's grant and RST routes, which cross the MUTEX on its B side
+more than on its A side.
 
-The latch nodes carry about nine times their estimate, and 1.41 fF of it is coupling
-between NA and NB. The filter's PMOS source and the cross-coupled gates sit on the far
-side of the axis from the node that drives them, so each node crosses the axis in both
-track pairs. NA and NB differ by 0.03 fF (0.7 %), which is what the two bridges leave. The steer's inputs
-differ by 0.04 fF (A 1.91 fF, B 1.86 fF), the met2 bridge. The grant path and the sign
-offset were sized on the schematic's estimates, so the stage timing and the offset must
-be run again on the extracted cells before these layouts replace the schematics.
+Extracted LSB
+-------------
+
+With the reference's twelve output legs (30 µA) the extracted stage read 121.6 ps at tt
+(bench ``stage8``), above the specification's 90 to 110 ps, while the same bench on the
+schematics without wire estimates gave 97.9 ps. The reference now has twenty legs
+(50 µA fine, 12.5 µA coarse, the same ratio by count), and the extracted stage reads
+100.2 ps at tt, inside its row and under the 105 ps that the corners need (``signoff run
+signoff/core.toml``, SIGNOFF PASS). Sixteen legs gave 107.5 ps in a scratch copy.
+
+The unit's schematic sizes leave little room for wiring. Adding 1 fF to one node of
+every unit of the schematic stage moves the LSB by 8.3 ps on X, 9.5 ps on M and 5.5 ps
+on OUT, and by −1.7 ps on S, since more charge on S is shared into X when the switch
+closes. Coupling between X and OUT counts about twice, because the two move in
+opposite directions.
+
+Two units were drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - X, M, IN and OUT wiring (fF)
+     - LSB, extracted (ps)
+   * - one 5.44 µm row, starving fingers beside the stack
+     - 1.15, 1.01, 2.04 and 0.50
+     - 125.3, units alone extracted
+   * - 6.02 µm row, starving fingers under the stack (drawn)
+     - 1.05, 0.80, 1.00 and 0.50
+     - 119.6 units alone, 121.6 the whole stage
+
+With every wiring capacitance of the unit removed from its extracted netlist the LSB is
+98.6 ps, so the junctions of the drawn unit cost about 0.7 ps and the wiring the rest.
+Shortening the reference's resistor would also set the LSB (105.6 ps with 36 µm segments
+in place of 45 µm), but it lowers I·R and moves every corner, so legs were added instead.

@@ -2,6 +2,7 @@
 """Draws the converter's leaf cells on SKY130 and writes build/gds/{cell}.gds."""
 
 import argparse
+import math
 import pathlib
 
 import gdstk
@@ -17,6 +18,10 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -48,9 +53,11 @@ def snap(value):
 
 
 class Sheet:
-    def __init__(self, name, width):
+    def __init__(self, name, width, height=HEIGHT):
         self.cell = gdstk.Cell(name)
         self.width = snap(width)
+        self.height = height
+        self.pins = {}
 
     def box(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -64,6 +71,7 @@ class Sheet:
 
     def label(self, net, x, y):
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[0], texttype=LABEL[1]))
+        self.pins[net] = (snap(x), snap(y))
 
     # contacts
     def poly_contact(self, x, y, narrow=False):
@@ -102,21 +110,25 @@ class Strip:
     A flipped strip is drawn mirrored about the sheet's centre, and its columns and
     gates keep the order of the items."""
 
-    def __init__(self, sheet, kind, x0, width, items, flip=False):
+    def __init__(self, sheet, kind, x0, width, items, flip=False, edge=None, wide=None, short=None):
         self.kind = kind
+        self.sheet = sheet
         if flip:
             length = sum(item[1] for item in items if isinstance(item, tuple))
             length += 2 * END + (len(items) // 2 - 1) * INNER
             x0 = sheet.width - x0 - length
             items = items[::-1]
         if kind == "n":
-            self.bottom, self.top = N_TOP - width, N_TOP
+            top = N_TOP if edge is None else edge
+            self.bottom, self.top = top - width, top
         else:
-            self.bottom, self.top = P_BOTTOM, P_BOTTOM + width
+            bottom = P_BOTTOM if edge is None else edge
+            self.bottom, self.top = bottom, bottom + width
         cuts = max(1, int(((width - 0.08) / CUT + 1) / 2))
         first = (self.bottom + self.top) / 2 - (cuts - 1) * CUT
         self.strap = (first - 0.165, first + (cuts - 1) * 2 * CUT + 0.165)
         self.columns, self.gates = [], []
+        self.nets = [item for item in items if not isinstance(item, tuple)]
         x = x0
         last = len(items) - 1
         for index, item in enumerate(items):
@@ -130,18 +142,23 @@ class Strip:
                 self.columns.append(x + 0.14)
                 x += END
             else:
-                self.columns.append(x + 0.14)
-                x += INNER
+                inner = (wide or {}).get(len(self.columns), INNER)
+                self.columns.append(x + inner / 2)
+                x += inner
         self.right = x
         if flip:
             self.columns.reverse()
             self.gates.reverse()
+            self.nets.reverse()
 
         sheet.box("diff", x0, self.bottom, x, self.top)
-        for column in self.columns:
-            for k in range(cuts):
+        for index, column in enumerate(self.columns):
+            # a short column drops its cut on the named side
+            low = 1 if short and short.get(index) == "bottom" else 0
+            high = 1 if short and short.get(index) == "top" else 0
+            for k in range(low, cuts - high):
                 sheet.cut("licon", column, first + k * 2 * CUT)
-            sheet.vwire("li", column, self.strap[0], self.strap[1], CUT)
+            sheet.vwire("li", column, self.strap[0] + low * 2 * CUT, self.strap[1] - high * 2 * CUT, CUT)
         for g0, g1 in self.gates:
             sheet.box("poly", g0, self.bottom - ENDCAP, g1, self.top + ENDCAP)
 
@@ -151,7 +168,7 @@ class Strip:
         if self.kind == "n":
             sheet.vwire("li", x, 0.2, self.strap[1], CUT)
         else:
-            sheet.vwire("li", x, self.strap[0], HEIGHT - 0.2, CUT)
+            sheet.vwire("li", x, self.strap[0], sheet.height - 0.2, CUT)
 
     def through(self, sheet, index, other):
         """Join this terminal to the one in the same column of the other row."""
@@ -159,21 +176,21 @@ class Strip:
         sheet.vwire("li", x, min(self.strap[0], other.strap[0]), max(self.strap[1], other.strap[1]), CUT)
 
 
-def frame(sheet):
-    width = sheet.width
+def frame(sheet, well=WELL, channel=(N_TOP, P_BOTTOM)):
+    width, height = sheet.width, sheet.height
     sheet.box("met1", 0, 0, width, RAIL)
-    sheet.box("met1", 0, HEIGHT - RAIL, width, HEIGHT)
-    sheet.box("nwell", 0, WELL, width, HEIGHT)
+    sheet.box("met1", 0, height - RAIL, width, height)
+    sheet.box("nwell", 0, well, width, height)
 
     # implants
     sheet.box("psdm", 0, 0, width, RAIL)
-    sheet.box("nsdm", 0, RAIL, width, WELL)
-    sheet.box("psdm", 0, WELL, width, HEIGHT - 0.555)
-    sheet.box("nsdm", 0, HEIGHT - 0.555, width, HEIGHT)
-    sheet.box("npc", 0, N_TOP + 0.1, width, P_BOTTOM - 0.1)
+    sheet.box("nsdm", 0, RAIL, width, well)
+    sheet.box("psdm", 0, well, width, height - 0.555)
+    sheet.box("nsdm", 0, height - 0.555, width, height)
+    sheet.box("npc", 0, channel[0] + 0.1, width, channel[1] - 0.1)
 
     # taps under the rails
-    for y0, y1 in ((0.125, 0.355), (HEIGHT - 0.43, HEIGHT - 0.18)):
+    for y0, y1 in ((0.125, 0.355), (height - 0.43, height - 0.18)):
         middle = (y0 + y1) / 2
         sheet.box("tap", EDGE, y0, width - EDGE, y1)
         sheet.box("li", 0, middle - 0.165, width, middle + 0.165)
@@ -183,7 +200,7 @@ def frame(sheet):
             sheet.cut("mcon", x, middle)
             x += SITE
     sheet.label("VSS", width / 2, RAIL / 2)
-    sheet.label("VDD", width / 2, HEIGHT - RAIL / 2)
+    sheet.label("VDD", width / 2, height - RAIL / 2)
 
 
 def sites(width):
@@ -241,46 +258,61 @@ def link(sheet, x0, x1, y=MID_ROW):
 # cells
 
 
+class Pair2:
+    """A chain inverter of two fingers around its output column, both gates joined in the
+    channel and contacted over the left source column."""
+
+    def __init__(self, sheet, x0, gate, out, length, n_width, p_width):
+        self.nmos = Strip(sheet, "n", x0, n_width, ["VSS", (gate, length), out, (gate, length), "VSS"])
+        self.pmos = Strip(sheet, "p", x0, p_width, ["VDD", (gate, length), out, (gate, length), "VDD"])
+        for index in (0, 2):
+            self.nmos.to_rail(sheet, index)
+            self.pmos.to_rail(sheet, index)
+        self.nmos.through(sheet, 1, self.pmos)
+        for g0, g1 in self.nmos.gates:
+            sheet.box("poly", g0, N_TOP, g1, P_BOTTOM)
+        self.input = self.nmos.columns[0]
+        sheet.box("poly", self.input, MID_ROW - 0.075, self.nmos.gates[1][1], MID_ROW + 0.075)
+        sheet.poly_contact(self.input, MID_ROW)
+        self.output = self.nmos.columns[1]
+        self.right = self.nmos.right
+
+
+WAIT_OUT = 0.86     # OUT pad, level with the steer's input tracks
+
+
 def draw_wait():
-    """Ten inverters to OUT and a two-inverter side branch to MT, in one row."""
+    """The MT branch at the left edge, drawn right to left, then the ten-stage chain to
+    OUT at the right edge. Every chain stage is two fingers, so the 3.36/1.68 um devices
+    fit the row."""
     short, long = 0.15, 0.3
     gap = 0.27
-    chain = [("W1", "W2", long)] + [(f"W{k}", f"W{k + 1}", long) for k in range(2, 9)]
-    width = EDGE + 0.72 + gap + 1.15 + gap + len(chain) * (0.87 + gap) + 0.72 + EDGE
+    chain = [("IN", "W1", short)] + [(f"W{k}", f"W{k + 1}", long) for k in range(1, 9)]
+    width = EDGE + 2 * (0.72 + gap) + sum(0.85 + 2 * length + gap for _, _, length in chain) + 0.72 + EDGE
     sheet = Sheet("tdc_wait", sites(width))
     frame(sheet)
 
-    # MT branch, drawn right to left
+    # MT branch, its input pad next to the first stage's
     x = EDGE
     driver = Inverter(sheet, x, "T1", "MT", short, 0.84, 1.68, mirrored=True)
     x = driver.right + gap
-
-    # shared source of the first stage and the branch, with one IN pad
-    nmos = Strip(sheet, "n", x, 0.42, ["T1", ("IN", short), "VSS", ("IN", short), "W1"])
-    pmos = Strip(sheet, "p", x, 0.84, ["T1", ("IN", short), "VDD", ("IN", short), "W1"])
-    nmos.to_rail(sheet, 1)
-    pmos.to_rail(sheet, 1)
-    nmos.through(sheet, 0, pmos)
-    nmos.through(sheet, 2, pmos)
-    for g0, g1 in nmos.gates:
-        sheet.box("poly", g0, N_TOP, g1, P_BOTTOM)
-    sheet.box("poly", nmos.gates[0][0], MID_ROW - 0.135, nmos.gates[1][1], MID_ROW + 0.135)
-    sheet.poly_contact(nmos.columns[1], MID_ROW)
-    sheet.pin("IN", nmos.columns[1], MID_ROW)
-    link(sheet, nmos.columns[0], driver.input)
-    previous = nmos.columns[2]
-    x = nmos.right + gap
+    tap = Inverter(sheet, x, "IN", "T1", short, 0.42, 0.84, mirrored=True)
+    link(sheet, tap.output, driver.input)
+    previous = tap.input
+    x = tap.right + gap
 
     # delay chain
     for gate, out, length in chain:
-        stage = Inverter(sheet, x, gate, out, length, 0.42, 0.84)
+        stage = Pair2(sheet, x, gate, out, length, 0.84, 1.68)
         link(sheet, previous, stage.input)
         previous, x = stage.output, stage.right + gap
     stage = Inverter(sheet, x, "W9", "OUT", short, 0.84, 1.68)
     link(sheet, previous, stage.input)
 
-    sheet.pin("OUT", stage.output, MID_ROW)
+    sheet.pin("IN", tap.input, MID_ROW)
     sheet.pin("MT", driver.output, MID_ROW)
+    sheet.vwire("li", stage.output, WAIT_OUT - 0.085, stage.nmos.strap[0] + 0.1, CUT)
+    sheet.pin("OUT", stage.output, WAIT_OUT)
     return sheet
 
 
@@ -495,10 +527,393 @@ def draw_mutex():
     return sheet
 
 
+def poly_cut(sheet, x, y, narrow=False):
+    """A poly contact with its own npc, for contacts outside the channel's npc band."""
+    sheet.poly_contact(x, y, narrow)
+    sheet.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+
+def stack(sheet, x, y, top="met2"):
+    """A via stack from a met1 point up to met2, met3 or met4."""
+    sheet.via(x, y, met1="v", met2="v")
+    if top in ("met3", "met4"):
+        sheet.cut("via2", x, y, 0.2)
+        sheet.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        sheet.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    if top == "met4":
+        # a met3 pad alone must still meet the met3 minimum area
+        sheet.cut("via3", x, y, 0.2)
+        sheet.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        sheet.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def mcon_pad(sheet, x, y):
+    """An mcon with a met1 pad big enough for a via above it."""
+    sheet.cut("mcon", x, y)
+    sheet.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+# unit row: the starving fingers in a band of their own under the timed stack
+UNIT_HEIGHT = 6.02
+UNIT_WELL = 3.78
+UNIT_BAND = 1.63      # top of the starving fingers
+UNIT_STACK = 3.25     # top of the stack and the sense NMOS
+UNIT_P = 4.32         # bottom of every PMOS
+UNIT_WIDTH = 13 * SITE
+UNIT_IN = 4.00        # IN line, IN contacts and the OUT pad
+UNIT_VBN = 1.905      # met2 VBN track
+UNIT_RST = 2.40       # met2 RST track
+UNIT_RSTB = 5.155     # RSTB poly bar contact and its met1 line
+UNIT_X = 3.55         # X and M jumpers across the channel
+
+
+def draw_unit(dummy=False):
+    """Precharged unit. The timed stack S-IN-M-RSTB-X is drawn as two mirrored fingers
+    around one X column, its precharge fingers straight above X, the sense inverter
+    beside it and the reset inverter at the right edge. The six starving fingers lie
+    under the stack, so IN, X and M stay within about two microns."""
+    sheet = Sheet("tdc_unit_dummy" if dummy else "tdc_unit", UNIT_WIDTH, UNIT_HEIGHT)
+    frame(sheet, UNIT_WELL, (UNIT_STACK, UNIT_P))
+    band_x = EDGE
+    stack_x = band_x + 0.78
+    sense_x = stack_x + 2.01 + 0.27
+    reset_x = sense_x + 1.15 + 0.27
+
+    def net(name, kind):
+        # a dummy keeps every diffusion on its rail
+        if not dummy:
+            return name
+        return "VSS" if kind == "n" else "VDD"
+
+    def strip(kind, x0, width, items, edge, **options):
+        items = [net(item, kind) if isinstance(item, str) else item for item in items]
+        return Strip(sheet, kind, x0, width, items, edge=edge, **options)
+
+    # devices
+    band = strip("n", band_x, 1.0, [
+        "VSS", ("VBN", 0.5), "S", ("VBN", 0.5), "VSS", ("VBN", 0.5), "S",
+        ("VBN", 0.5), "VSS", ("VBN", 0.5), "S", ("VBN", 0.5), "VSS"], UNIT_BAND, wide={2: 0.44})
+    timed = strip("n", stack_x, 1.0, [
+        "S", ("IN", 0.15), "M", ("RSTB", 0.15), "X", ("RSTB", 0.15), "M", ("IN", 0.15), "S"],
+        UNIT_STACK, short={2: "bottom"})
+    upper = strip("p", stack_x - 0.43, 0.42, [
+        "M", ("RSTB", 0.15), "K", ("IN", 0.15), "VDD", ("RSTB", 0.15), "X", ("RSTB", 0.15), "VDD"],
+        UNIT_P)
+    sense_n = strip("n", sense_x, 1.0, ["VSS", ("X", 0.15), "OUT"], UNIT_STACK, short={0: "top"})
+    sense_p = strip("p", sense_x, 1.0, ["VDD", ("X", 0.15), "OUT", ("X", 0.15), "VDD"], UNIT_P)
+    reset_n = strip("n", reset_x, 0.42, ["RSTB", ("RST", 0.15), "VSS"], UNIT_STACK)
+    reset_p = strip("p", reset_x, 0.42, ["RSTB", ("RST", 0.15), "VDD"], UNIT_P)
+    strips = (band, timed, upper, sense_n, sense_p, reset_n, reset_p)
+    for y in (UNIT_VBN, UNIT_RST):
+        sheet.hwire("met2", 0, sheet.width, y, 0.26)
+    v = band.columns
+    c = timed.columns
+    g = timed.gates
+
+    # rails; the sense NMOS reaches VSS through a band column
+    for item in strips:
+        for index in range(len(item.columns)):
+            if item is sense_n:
+                continue
+            if item.nets[index] == ("VSS" if item.kind == "n" else "VDD"):
+                item.to_rail(sheet, index)
+
+    # starving fingers, joined above the band with one contact
+    for g0, g1 in band.gates:
+        sheet.box("poly", g0, UNIT_BAND, g1, 1.91)
+    sheet.box("poly", band.gates[0][0], 1.76, band.gates[-1][1], 1.91)
+
+    ground = sense_n.columns[0]
+    sheet.vwire("li", ground, 1.765, sense_n.strap[0] + 0.1, CUT)
+    sheet.hwire("li", ground - 0.085, v[4] + 0.085, 1.85, CUT)
+    sheet.vwire("li", v[4], band.strap[1] - 0.1, 1.935, CUT)
+    x = (band.gates[0][0] + band.gates[0][1]) / 2
+
+    if dummy:
+        # every gate on VSS: the band through its own contact, the rest through one
+        # poly bar in the channel
+        poly_cut(sheet, x, UNIT_VBN)
+        sheet.hwire("li", v[0] - 0.085, x, UNIT_VBN, CUT)
+        sheet.vwire("li", v[0], band.strap[1] - 0.1, UNIT_VBN, CUT)
+        output = sense_n.columns[1]
+        sheet.vwire("li", output, 1.765, sense_n.strap[0] + 0.1, CUT)
+        sheet.hwire("li", ground - 0.085, output + 0.085, 1.85, CUT)
+        # NMOS gates on VSS and PMOS gates on VDD, so every dummy device is shorted
+        lower_gates = [gate for item in (timed, sense_n, reset_n) for gate in item.gates]
+        upper_gates = [gate for item in (upper, sense_p, reset_p) for gate in item.gates]
+        for g0, g1 in lower_gates:
+            sheet.box("poly", g0, UNIT_STACK, g1, 3.54)
+        sheet.box("poly", 0.5, 3.39, lower_gates[-1][1], 3.54)
+        poly_cut(sheet, 0.5, 3.525)
+        sheet.hwire("li", 0.5, c[0] + 0.085, 3.525, CUT)
+        sheet.vwire("li", c[0], timed.strap[1] - 0.1, 3.61, CUT)
+        for g0, g1 in upper_gates:
+            sheet.box("poly", g0, 3.96, g1, UNIT_P)
+        sheet.box("poly", upper_gates[0][0], 3.865, upper_gates[-1][1], 4.19)
+        poly_cut(sheet, c[3], 4.0)
+        sheet.vwire("li", c[3], 3.835, upper.strap[0] + 0.1, CUT)
+        return sheet
+
+    poly_cut(sheet, x, UNIT_VBN)
+    mcon_pad(sheet, x, UNIT_VBN)
+    sheet.via(x, UNIT_VBN)
+    sheet.label("VBN", x, UNIT_VBN)
+
+    # S: the two outer stack columns drop straight onto two band columns
+    for index in (0, 4):
+        sheet.vwire("li", c[index], band.strap[1] - 0.1, timed.strap[0] + 0.1, CUT)
+    for index in (1, 3, 5):
+        sheet.cut("mcon", v[index], 1.13)
+    sheet.hwire("met1", v[1] - 0.145, v[5] + 0.145, 1.13, 0.23)
+
+    # M: the two switch drains joined under the stack, the M precharge drain across the channel
+    for index in (1, 3):
+        sheet.vwire("li", c[index], 1.96, timed.strap[0] + 0.1, CUT)
+    sheet.hwire("li", c[1] - 0.085, c[3] + 0.085, 2.045, CUT)
+    sheet.vwire("li", upper.columns[0], UNIT_X - 0.085, upper.strap[0] + 0.1, CUT)
+    sheet.hwire("li", upper.columns[0] - 0.085, c[1] + 0.085, UNIT_X, CUT)
+    sheet.vwire("li", c[1], timed.strap[1] - 0.1, UNIT_X, CUT)
+
+    # X: straight up to the precharge column, across to the sense gate
+    sheet.vwire("li", c[2], timed.strap[1] - 0.1, upper.strap[0] + 0.1, CUT)
+    sense_gate = sense_n.gates[0]
+    sheet.box("poly", sense_gate[0], UNIT_STACK, sense_gate[1], UNIT_P)
+    sheet.box("poly", sense_gate[0], 3.415, sense_p.gates[1][1], 3.565)
+    sheet.box("poly", sense_p.gates[1][0], 3.415, sense_p.gates[1][1], UNIT_P)
+    sheet.poly_contact(sense_n.columns[0], UNIT_X)
+    sheet.hwire("li", c[2] - 0.085, sense_n.columns[0], UNIT_X, CUT)
+
+    # RSTB: enable and precharge fingers share their poly, joined with the M precharge gate
+    # above the PMOS
+    for g0, g1 in (g[1], g[2]):
+        sheet.box("poly", g0, UNIT_STACK, g1, UNIT_P)
+    for g0, g1 in (upper.gates[0], upper.gates[2], upper.gates[3]):
+        sheet.box("poly", g0, upper.top, g1, 5.23)
+    sheet.box("poly", upper.gates[0][0], 5.08, upper.gates[3][1], 5.23)
+    poly_cut(sheet, c[2], UNIT_RSTB)
+    sheet.cut("mcon", c[2], UNIT_RSTB)
+    out = reset_n.columns[0]
+    reset_n.through(sheet, 0, reset_p)
+    sheet.vwire("li", out, reset_p.strap[0], UNIT_RSTB + 0.165, CUT)
+    sheet.cut("mcon", out, UNIT_RSTB)
+    sheet.hwire("met1", c[2] - 0.145, out + 0.145, UNIT_RSTB, 0.23)
+
+    # RST contacted under the reset NMOS
+    g0, g1 = reset_n.gates[0]
+    sheet.box("poly", g0, UNIT_STACK, g1, UNIT_P)
+    x = g1 - 0.225
+    sheet.box("poly", g0, UNIT_RST, g1, reset_n.bottom)
+    poly_cut(sheet, x, UNIT_RST)
+    mcon_pad(sheet, x, UNIT_RST)
+    sheet.via(x, UNIT_RST)
+    sheet.label("RST", x, UNIT_RST)
+
+    # IN: the first switch finger and the M precharge share their poly
+    contacts = []
+    for g0, g1 in (g[0], g[3]):
+        sheet.box("poly", g0, UNIT_STACK, g1, UNIT_IN)
+        x = (g0 + g1) / 2
+        sheet.poly_contact(x, UNIT_IN, narrow=True)
+        sheet.cut("mcon", x, UNIT_IN)
+        contacts.append(x)
+    sheet.box("poly", g[0][0], UNIT_IN, g[0][1], UNIT_P)
+    sheet.hwire("met1", 0.25, contacts[1] + 0.145, UNIT_IN, 0.23)
+    sheet.label("IN", 0.45, UNIT_IN)
+
+    # OUT
+    output = sense_n.columns[1]
+    sense_n.through(sheet, 1, sense_p)
+    sheet.pin("OUT", output, UNIT_IN)
+    return sheet
+
+
+class Placed:
+    """A leaf cell placed in the stage, mirrored left to right and/or flipped upside
+    down, with its pins in stage coordinates."""
+
+    def __init__(self, top, sheet, x, y, mirror=False, flip=False):
+        # x, y is the lower left corner of the placed outline
+        self.sheet, self.mirror, self.flip = sheet, mirror, flip
+        self.x0 = x + sheet.width if mirror else x
+        self.y0 = y + sheet.height if flip else y
+        rotation = math.pi if mirror else 0
+        reflect = mirror != flip
+        top.cell.add(gdstk.Reference(sheet.cell, (self.x0, self.y0), rotation, x_reflection=reflect))
+
+    def at(self, x, y):
+        return (self.x0 - x if self.mirror else self.x0 + x,
+                self.y0 - y if self.flip else self.y0 + y)
+
+    def pin(self, net):
+        return self.at(*self.sheet.pins[net])
+
+
+def wire(sheet, layer, points, width):
+    """A Manhattan path of rectangles through the points."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y0 == y1:
+            sheet.hwire(layer, min(x0, x1) - width / 2, max(x0, x1) + width / 2, y0, width)
+        else:
+            sheet.vwire(layer, x0, min(y0, y1) - width / 2, max(y0, y1) + width / 2, width)
+
+
+def land(sheet, x, y, top):
+    """A via2 (and via3) onto a met2 track, its met2 pad no taller than the track."""
+    sheet.cut("via2", x, y, 0.2)
+    sheet.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    sheet.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    if top == "met4":
+        sheet.cut("via3", x, y, 0.2)
+        sheet.box("met3", x - 0.16, y - 0.19, x + 0.16, y + 0.19)
+        sheet.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def corner(sheet, x, y):
+    """A via3 where a met3 run turns into a met4 run."""
+    sheet.cut("via3", x, y, 0.2)
+    sheet.box("met3", x - 0.16, y - 0.19, x + 0.16, y + 0.19)
+    sheet.box("met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def draw_stage8():
+    """Two unit rows under a row of the two waits and the steer, with the MUTEX on top.
+    Everything above the units is mirror-symmetric about x = 0, A on the left and B on
+    the right. The line folds once: U1 to U4 run leftwards in the upper unit row and U5
+    to U8 back in the lower one, so the last D unit (U9) sits straight under the P unit
+    and D and P leave side by side."""
+    unit, dummy = draw_unit(), draw_unit(dummy=True)
+    wait, mutex, steer = draw_wait(), draw_mutex(), draw_steer()
+    top = Sheet("tdc_stage8", 0)
+    step = unit.width
+    row = (0.0, UNIT_HEIGHT, 2 * UNIT_HEIGHT, 2 * UNIT_HEIGHT + HEIGHT)
+
+    # unit rows: slot k spans [k * step, (k + 1) * step]; U1 to U4 mirrored so the line
+    # runs leftwards, the upper row flipped so the two rows share VDD
+    upper = {-1: "U1", -2: "U2", -3: "U3", -4: "U4", 0: "UP"}
+    lower = {-4: "U5", -3: "U6", -2: "U7", -1: "U8", 0: "U9"}
+    units = {}
+    for slot in range(-5, 2):
+        for y, names, flip in ((row[0], lower, False), (row[1], upper, True)):
+            name = names.get(slot)
+            placed = Placed(top, unit if name else dummy, slot * step, y,
+                            mirror=name in ("U1", "U2", "U3", "U4"), flip=flip)
+            if name:
+                units[name] = placed
+
+    # waits and steer, B's wait the mirror image of A's
+    wait_a = Placed(top, wait, -steer.width / 2 - wait.width, row[2])
+    wait_b = Placed(top, wait, steer.width / 2, row[2], mirror=True)
+    steering = Placed(top, steer, -steer.width / 2, row[2])
+    latch = Placed(top, mutex, -mutex.width / 2, row[3], flip=True)
+
+    # the VSS taps of the upper unit row and the steer row would sit 0.25 apart, so one
+    # tap strip with its li runs across the boundary wherever both rows are drawn
+    low, high = -steer.width / 2 - wait.width + EDGE, 2 * step - EDGE
+    top.box("tap", low, row[2] - 0.355, high, row[2] + 0.355)
+    top.box("li", low - EDGE, row[2] - 0.405, high + EDGE, row[2] + 0.405)
+
+    # the line: each OUT to the next IN on met1, and U4 down to U5 on met2
+    chain = ["U1", "U2", "U3", "U4", "U5", "U6", "U7", "U8", "U9"]
+    for before, after in zip(chain, chain[1:]):
+        x0, y0 = units[before].pin("OUT")
+        x1, y1 = units[after].pin("IN")
+        if y0 == y1:
+            wire(top, "met1", [(x0, y0), (x1, y1)], 0.23)
+        else:
+            top.via(x0, y0, met2="v")
+            top.via(x0, y1, met2="v")
+            wire(top, "met2", [(x0, y0), (x0, y1)], 0.26)
+
+    # steer outputs to the first unit of each track, on met3 over the unit row's tracks
+    for net, first, side in (("D", "U1", -1), ("P", "UP", 1)):
+        x = side * 2.0
+        _, y0 = steering.pin(net)
+        _, y1 = units[first].pin("IN")
+        stack(top, x, y0, "met3")
+        stack(top, x, y1, "met3")
+        wire(top, "met3", [(x, y0), (x, y1)], 0.3)
+
+    # waits to the steer on met1, level with the steer's input tracks
+    for net, placed in (("A", wait_a), ("B", wait_b)):
+        x0, y0 = placed.pin("OUT")
+        x1, y1 = steering.pin(net)
+        wire(top, "met1", [(x0, y0), (x1, y1)], 0.26)
+
+    # MT to the MUTEX inputs on met4, above everything else
+    for net, placed in (("A", wait_a), ("B", wait_b)):
+        x0, y0 = placed.pin("MT")
+        x1, y1 = latch.pin(net)
+        stack(top, x0, y0, "met4")
+        stack(top, x1, y1, "met4")
+        wire(top, "met4", [(x0, y0), (x0, 21.9), (x1, 21.9), (x1, y1)], 0.3)
+
+    # grants: down on met3, across on met4, down on met3 onto the steer's risers
+    risers = {"GA": (-2.1, 14.84), "GAB": (-3.43, 15.14), "GB": steering.pin("GB"), "GBB": (3.0, 14.84)}
+    for net, level in (("GA", 19.1), ("GAB", 18.3), ("GB", 19.1), ("GBB", 18.3)):
+        x0, y0 = latch.pin(net)
+        x1, y1 = risers[net]
+        stack(top, x0, y0, "met3")
+        stack(top, x1, y1, "met3")
+        corner(top, x0, level)
+        corner(top, x1, level)
+        wire(top, "met3", [(x0, y0), (x0, level)], 0.3)
+        wire(top, "met4", [(x0, level), (x1, level)], 0.3)
+        wire(top, "met3", [(x1, level), (x1, y1)], 0.3)
+
+    # RST: out of the MUTEX around its RB pad, then one met3 run down through the steer's
+    # riser and both unit rows' tracks
+    pad = mutex.pins["RST"]
+    bend = (pad[0] + 1.27, 2.895)
+    route = [pad, (pad[0], bend[1]), bend, (bend[0], 2.5)]
+    wire(top, "met1", [latch.at(*point) for point in route[1:3]], 0.2)
+    for x, y in (pad, route[3]):
+        (x0, y0), (x1, y1) = latch.at(x - 0.13, y), latch.at(x + 0.13, bend[1] + 0.1)
+        top.box("met1", x0, y0, x1, y1)
+    x0, y0 = latch.at(bend[0], 2.5)
+    stack(top, x0, y0, "met3")
+    x = 3.86
+    wire(top, "met3", [(x0, y0), (x0, 19.7), (x, 19.7), (x, row[0] + UNIT_RST)], 0.3)
+    stack(top, x, 14.84, "met3")
+    for y in (row[0] + UNIT_RST, row[2] - UNIT_RST):
+        land(top, x, y, "met3")
+
+    # VBN: the two unit rows' tracks joined at the left dummies
+    x = -5 * step + 2.9
+    for y in (row[0] + UNIT_VBN, row[2] - UNIT_VBN):
+        land(top, x, y, "met3")
+    wire(top, "met3", [(x, row[0] + UNIT_VBN), (x, row[2] - UNIT_VBN)], 0.3)
+
+    # supplies: every rail joined around the ends of the rows on met1
+    left, right = -5 * step, 2 * step
+    edge = steer.width / 2 + wait.width
+    wire(top, "met1", [(left, RAIL / 2), (left - 0.74, RAIL / 2), (left - 0.74, row[2] + RAIL / 2),
+                       (left, row[2] + RAIL / 2)], RAIL)
+    top_rail = row[3] + HEIGHT - RAIL / 2
+    wire(top, "met1", [(-mutex.width / 2, top_rail), (-edge - 0.74, top_rail),
+                       (-edge - 0.74, row[2] + RAIL / 2), (-edge, row[2] + RAIL / 2)], RAIL)
+    wire(top, "met1", [(right, row[1] - RAIL / 2), (edge + 0.74, row[1] - RAIL / 2),
+                       (edge + 0.74, row[3] - RAIL / 2), (edge, row[3] - RAIL / 2)], RAIL)
+
+    # ports
+    ports = {
+        "A": wait_a.pin("IN"), "B": wait_b.pin("IN"),
+        "VBN": units["U9"].pin("VBN"), "RST": units["U9"].pin("RST"),
+        "D": units["U9"].pin("OUT"), "P": units["UP"].pin("OUT"),
+        "QA": latch.pin("QA"), "QB": latch.pin("QB"),
+        "VDD": (0, row[1]), "VSS": (0, row[2]),
+    }
+    for net, (x, y) in ports.items():
+        top.box("met1", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        top.label(net, x, y)
+    return top
+
+
 CELLS = {
+    "tdc_unit": draw_unit,
     "tdc_wait": draw_wait,
     "tdc_mutex": draw_mutex,
     "tdc_steer": draw_steer,
+    "tdc_stage8": draw_stage8,
 }
 
 
@@ -514,7 +929,8 @@ def main():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(sheet.cell, *sheet.cell.dependencies(True))
         library.write_gds(out / f"{name}.gds")
-        print(f"{name}: {sheet.width:.2f} x {HEIGHT:.2f} um")
+        (x0, y0), (x1, y1) = sheet.cell.bounding_box()
+        print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
 
 if __name__ == "__main__":
