@@ -72,14 +72,14 @@ XMK NB KICK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4
 XMD KICK NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ outruns XCK's current only once NA is near its live value
 
 * output legs
-* Each leg copies one unit, 2.5 uA at tt, so I_fine is 30 uA by 12 legs and coarse keeps XO1 to XO3.
-* Twelve legs set the fine LSB near 100 ps at tt with the unit's sizes.
+* Each leg copies one unit, 2.5 uA at tt, so I_fine is 50 uA by 20 legs and coarse keeps XO1 to XO5.
+* Twenty legs set the fine LSB near 100 ps at tt once the core's wiring is extracted.
 * To move I_fine in 10 uA steps, add or remove legs in fours (one on FX, three on SW).
 XO1 FX NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit; W/L as XPB, L=16 for matching
 XO2 FX NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
 XO3 FX NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
-XO4 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
-XO5 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO4 FX NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO5 FX NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
 XO6 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
 XO7 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
 XO8 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
@@ -87,9 +87,17 @@ XO9 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=
 XO10 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
 XO11 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
 XO12 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO13 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO14 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO15 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO16 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO17 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO18 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO19 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
+XO20 SW NB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=16 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ unit
 
 * range steering
-* RANGE moves only the drains of XO4 to XO12, from IOUT to VSS, so NB and the legs'
+* RANGE moves only the drains of XO6 to XO20, from IOUT to VSS, so NB and the legs'
 * sources see no step. FX passes an always-on copy of the switches to keep the drops equal.
 XIP RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inverter
 XIN RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ inverter

@@ -47,8 +47,4 @@ XPQB1 QBN FB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.
 XNQB1 QBN FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XPQB2 QB QBN VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
 XNQB2 QB QBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-
-* wire estimates
-CWA NA VSS 0.5f
-CWB NB VSS 0.5f
 .ends tdc_mutex

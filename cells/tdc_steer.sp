@@ -19,8 +19,4 @@ XNHD2 HD GBB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.
 XNRP P RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XNHP1 P GAB HP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XNHP2 HP GBB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-
-* wire estimates
-CWD D VSS 1f
-CWP P VSS 1f
 .ends tdc_steer

@@ -19,5 +19,4 @@ XNS S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 as=1.74 ad=1.74 ps=12.58 pd=
 * sense inverter
 XIP OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ switching point 0.87 V at tt, 0.74 V at ss_cold, 0.98 V at ff_hot
 XIN OUT X VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-CW OUT VSS 1f $ wire estimate to the next unit
 .ends tdc_unit

@@ -32,8 +32,4 @@ XPT1 T1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26
 XNT1 T1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XPT2 MT T1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
 XNT2 MT T1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-
-* wire estimates
-CW1 OUT VSS 1f
-CW2 MT VSS 1f
 .ends tdc_wait
