@@ -37,9 +37,11 @@ XQB QB 0 0 VDD VDD QBN sky130_fd_sc_hd__inv_1
 .save v(vdd) v(qa) v(qb) v(xt.vbn)
 
 .control
-* STOP may lead by 1 ns and still come 3 ns after ARM, and the decision takes about 2 ns
+* STOP may lead by 1 ns and still come 3 ns after ARM. The decision takes about 2 ns, but
+* the bisection's last runs sit within a picosecond of the threshold, where the MUTEX can
+* stay balanced for several ns, so the run lasts 15 ns past START.
 let t_in = {t_in}
-let t_end = 13e-9
+let t_end = 24e-9
 if t_in > 0
   let t_end = t_end + t_in
 end

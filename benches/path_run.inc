@@ -1,5 +1,5 @@
 * transient of each range in $ranges (0 fine, 1 coarse) with START first, and its path record
-* T_in covers 63 units at 2.5 times the nominal T_u (250 ps fine, 1000 ps coarse) and the seven
+* The deck sets fine_tin and fine_end. In lsb, T_in covers 63 units at 2.5 times the nominal T_u (250 ps fine, 1000 ps coarse) and the seven
 * stages' own delays (8.5 to 14 ns at ss_cold), so START takes every D track at any corner, and
 * each transient ends at least 5 ns after the P edge leaves stage0 at that T_u.
 .control
@@ -7,9 +7,9 @@ foreach r $ranges
   if $r = 0
     set rname = fine
     alterparam range=0
-    alterparam tin=26n
+    alterparam tin=$fine_tin
     reset
-    tran 100p 50n
+    tran 100p $fine_end
   else
     set rname = coarse
     alterparam range=1

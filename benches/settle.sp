@@ -22,7 +22,7 @@ XNS D G S S sky130_fd_pr__nfet_01v8 W=6 L=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
 .ends replica_n
 XRN DN VBN 0 replica_n
 
-* 150 idle units on VBN
+* the converter's 77 units, idle on VBN
 XU1 0 U1 VBN 0 VDD 0 tdc_unit
 XU2 0 U2 VBN 0 VDD 0 tdc_unit
 XU3 0 U3 VBN 0 VDD 0 tdc_unit
@@ -100,79 +100,6 @@ XU74 0 U74 VBN 0 VDD 0 tdc_unit
 XU75 0 U75 VBN 0 VDD 0 tdc_unit
 XU76 0 U76 VBN 0 VDD 0 tdc_unit
 XU77 0 U77 VBN 0 VDD 0 tdc_unit
-XU78 0 U78 VBN 0 VDD 0 tdc_unit
-XU79 0 U79 VBN 0 VDD 0 tdc_unit
-XU80 0 U80 VBN 0 VDD 0 tdc_unit
-XU81 0 U81 VBN 0 VDD 0 tdc_unit
-XU82 0 U82 VBN 0 VDD 0 tdc_unit
-XU83 0 U83 VBN 0 VDD 0 tdc_unit
-XU84 0 U84 VBN 0 VDD 0 tdc_unit
-XU85 0 U85 VBN 0 VDD 0 tdc_unit
-XU86 0 U86 VBN 0 VDD 0 tdc_unit
-XU87 0 U87 VBN 0 VDD 0 tdc_unit
-XU88 0 U88 VBN 0 VDD 0 tdc_unit
-XU89 0 U89 VBN 0 VDD 0 tdc_unit
-XU90 0 U90 VBN 0 VDD 0 tdc_unit
-XU91 0 U91 VBN 0 VDD 0 tdc_unit
-XU92 0 U92 VBN 0 VDD 0 tdc_unit
-XU93 0 U93 VBN 0 VDD 0 tdc_unit
-XU94 0 U94 VBN 0 VDD 0 tdc_unit
-XU95 0 U95 VBN 0 VDD 0 tdc_unit
-XU96 0 U96 VBN 0 VDD 0 tdc_unit
-XU97 0 U97 VBN 0 VDD 0 tdc_unit
-XU98 0 U98 VBN 0 VDD 0 tdc_unit
-XU99 0 U99 VBN 0 VDD 0 tdc_unit
-XU100 0 U100 VBN 0 VDD 0 tdc_unit
-XU101 0 U101 VBN 0 VDD 0 tdc_unit
-XU102 0 U102 VBN 0 VDD 0 tdc_unit
-XU103 0 U103 VBN 0 VDD 0 tdc_unit
-XU104 0 U104 VBN 0 VDD 0 tdc_unit
-XU105 0 U105 VBN 0 VDD 0 tdc_unit
-XU106 0 U106 VBN 0 VDD 0 tdc_unit
-XU107 0 U107 VBN 0 VDD 0 tdc_unit
-XU108 0 U108 VBN 0 VDD 0 tdc_unit
-XU109 0 U109 VBN 0 VDD 0 tdc_unit
-XU110 0 U110 VBN 0 VDD 0 tdc_unit
-XU111 0 U111 VBN 0 VDD 0 tdc_unit
-XU112 0 U112 VBN 0 VDD 0 tdc_unit
-XU113 0 U113 VBN 0 VDD 0 tdc_unit
-XU114 0 U114 VBN 0 VDD 0 tdc_unit
-XU115 0 U115 VBN 0 VDD 0 tdc_unit
-XU116 0 U116 VBN 0 VDD 0 tdc_unit
-XU117 0 U117 VBN 0 VDD 0 tdc_unit
-XU118 0 U118 VBN 0 VDD 0 tdc_unit
-XU119 0 U119 VBN 0 VDD 0 tdc_unit
-XU120 0 U120 VBN 0 VDD 0 tdc_unit
-XU121 0 U121 VBN 0 VDD 0 tdc_unit
-XU122 0 U122 VBN 0 VDD 0 tdc_unit
-XU123 0 U123 VBN 0 VDD 0 tdc_unit
-XU124 0 U124 VBN 0 VDD 0 tdc_unit
-XU125 0 U125 VBN 0 VDD 0 tdc_unit
-XU126 0 U126 VBN 0 VDD 0 tdc_unit
-XU127 0 U127 VBN 0 VDD 0 tdc_unit
-XU128 0 U128 VBN 0 VDD 0 tdc_unit
-XU129 0 U129 VBN 0 VDD 0 tdc_unit
-XU130 0 U130 VBN 0 VDD 0 tdc_unit
-XU131 0 U131 VBN 0 VDD 0 tdc_unit
-XU132 0 U132 VBN 0 VDD 0 tdc_unit
-XU133 0 U133 VBN 0 VDD 0 tdc_unit
-XU134 0 U134 VBN 0 VDD 0 tdc_unit
-XU135 0 U135 VBN 0 VDD 0 tdc_unit
-XU136 0 U136 VBN 0 VDD 0 tdc_unit
-XU137 0 U137 VBN 0 VDD 0 tdc_unit
-XU138 0 U138 VBN 0 VDD 0 tdc_unit
-XU139 0 U139 VBN 0 VDD 0 tdc_unit
-XU140 0 U140 VBN 0 VDD 0 tdc_unit
-XU141 0 U141 VBN 0 VDD 0 tdc_unit
-XU142 0 U142 VBN 0 VDD 0 tdc_unit
-XU143 0 U143 VBN 0 VDD 0 tdc_unit
-XU144 0 U144 VBN 0 VDD 0 tdc_unit
-XU145 0 U145 VBN 0 VDD 0 tdc_unit
-XU146 0 U146 VBN 0 VDD 0 tdc_unit
-XU147 0 U147 VBN 0 VDD 0 tdc_unit
-XU148 0 U148 VBN 0 VDD 0 tdc_unit
-XU149 0 U149 VBN 0 VDD 0 tdc_unit
-XU150 0 U150 VBN 0 VDD 0 tdc_unit
 
 * Guide the operating point to the live state, so that it does not rest on the start-up.
 .nodeset v(xref.na)=0.9 v(xref.nb)={vdd-1.3}

@@ -64,7 +64,9 @@ covering part is not built yet, the row says so and the part is listed in
      - With stage8 alone drawn, the offset and most units stay schematic.
      - breaks offset_zero and the typical LSB rows as specified
      - The core is drawn from leaf cells, each listed with its layout.
-     - not built yet (``core-layout`` in the pending list)
+     - ``signoff/tdc.toml`` lists ``tdc_unit``, ``tdc_wait``, ``tdc_mutex`` and ``tdc_steer``
+       with their layouts, so every instance simulates extracted; ``signoff/core.toml``
+       (DRC, LVS and the extracted stage's LSB)
    * - F9
      - A VALID hold-off counted from RST_N ends while a slow VDD ramp is still low.
      - breaks function
@@ -260,8 +262,9 @@ part is listed in ``signoff/pending`` with its best figure.
    * - B3
      - A typical fine LSB of 108 ps reads 200 ps at ss_cold.
      - breaks lsb corner rows
-     - The reference's leg count sets the typical LSB near 100 ps (102.6 ps at tt on the
-       schematic, 179.2 ps at ss_cold).
+     - The reference's leg count sets the typical LSB near 100 ps: twenty legs give 98.2 ps
+       at tt and 174.4 ps at ss_cold with the extracted leaf cells, and 100.2 ps on the
+       extracted stage alone.
      - ``lsb`` at tt and ss_cold; the extracted figure waits for the drawn core
 
 Review of the precharged unit
@@ -313,7 +316,7 @@ small probes of its own (schematic, tt, ss_cold and ff_hot).
      - ``convert`` at ss_cold (missing STOP reads +63)
    * - C5
      - STOP leading by 25.4 ns coarse reads −64 only while the coarse LSB is at most
-       403 ps, and ss_cold reaches 461 ps.
+       403 ps, and ss_cold reaches 470 ps with the extracted cells.
      - breaks function at ss_cold
      - None in this cut. The case stays as specified and fails at ss_cold. The coarse LSB
        is out of its rows for the reason in R1, and the START slot stays at 28.5 ns.

@@ -39,3 +39,9 @@ the grant, 10 % of its complement), which must be at least 1.3 at ss_cold. The s
 These come from the schematic, in runs of ``signoff sim signoff/tdc.toml stage_timing``
 with the precharged unit and the fine range (I_fine = 30 µA at tt). The ff_hot corner and
 the coarse range were not run.
+
+With the four leaf cells simulated from their extracted layouts (the MUTEX's latch nodes
+carry 4.7 fF of wiring against the 0.5 fF estimate), the grant path at ss_cold grows to
+486 ps (A first) and 463 ps (B first), the margin falls to 1.75 and 1.84, and the skew is
+0.88 and 0.54 ps. At tt the margin is 1.86 and 1.96 and the skew 0.25 and −0.03 ps. Both
+stay inside their budgets (``signoff sim signoff/tdc.toml stage_timing``, extracted cells).

@@ -34,7 +34,7 @@ over mismatch.
 
 All units copy one current. The reference is a constant-gm beta multiplier (K = 16,
 I·R of 0.26 V) with matched area in its pair, mirror, output legs and resistor, and RANGE
-steers nine of its twelve output legs to VSS in the coarse range. The bias turns that
+steers fifteen of its twenty output legs to VSS in the coarse range. The bias turns that
 current into VBN with a diode made of 45 copies of the starving device in three series
 strings, so the unit and the diode follow one another over the corners. The reference and
 the diode together spread the units' current by about 0.3 % over mismatch.
@@ -45,37 +45,54 @@ current, therefore reaches only about 2.1 times the fine LSB instead of four, an
 coarse LSB misses its rows (see `doc/unit_precharged.rst` for the attempts and the floor
 behind it).
 
+## Drawn core
+
+The eight-unit stage `tdc_stage8` is drawn by `layout/draw.py` (gdstk) from four leaf
+cells, the unit, the wait, the MUTEX and the steer, and every one of those cells in the
+converter simulates from its extracted layout. The two waits and the steer share one row
+under the MUTEX, B's wait the mirror image of A's about the MUTEX's axis, and the ten units
+of the two tracks fill two rows below with a dummy unit at each end
+(`doc/layout.rst`). `signoff run signoff/core.toml` passes: zero DRC errors in KLayout's
+deck and Magic's full rules, an LVS match in netgen, and a fine LSB of 100.2 ps on the
+extracted stage at tt (row 90 to 110 ps). Its planted fault, a sense PMOS drawn one finger
+short, is caught by LVS.
+
+![the drawn tdc_stage8](doc/stage8.png)
+
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire
-loads), in `signoff sim signoff/tdc.toml BENCH` runs of the committed circuits at the named
-corner. No layout is listed yet, so nothing is extracted, and no figure comes from the
-numpy model, which is not built yet.
+The figures below come from `signoff sim signoff/tdc.toml BENCH` runs of the committed
+circuits at the named corner, and from the CI run recorded further down, which read the
+same. In every one the unit, wait, MUTEX and steer simulate from their extracted layouts,
+and the receivers, the reference, the bias and the logic from their schematics and the
+kit's cell netlists. No figure comes from the numpy model, which is not built yet.
 
 | row | figure | limit | status |
 |---|---|---|---|
-| LSB, fine, tt | 102.6 ps | 90 to 110 ps | met on the schematic; the row asks for the extracted core |
-| LSB, coarse, tt | 213.3 ps | 360 to 440 ps | missed |
-| LSB, fine, every corner | 67.1 (ff_hot) to 179.1 ps (ss_cold) | 50 to 200 ps | met |
-| LSB, coarse, every corner | 119.6 (ff_hot) to 461.1 ps (ss_cold) | 200 to 800 ps | missed at ff_hot |
-| zero-input offset, 5 samples at each corner | at most 0.083 LSB (ss_cold) | ≤ 0.5 LSB | met on the schematic |
-| 63-unit path sigma/mean, tt, 30 samples | 0.00242 | ≤ 0.00397 | met |
-| settling after power-up, worst corner | 0.027 % (ss_cold) | ≤ 2 % | met |
-| settling after a range change, worst corner | 0.0003 % | ≤ 2 % | met |
-| supply current, fine, tt | 321.2 µA | ≤ 450 µA | met |
-| supply current, coarse, tt | 225.0 µA | ≤ 450 µA | met |
-| whole converter, worst code off the line, tt | 0.37 LSB | ≤ 1 LSB | met |
-| whole converter, worst code off the line, every corner | 64 LSB (ss_cold), 13.2 LSB (ff_hot) | ≤ 1 LSB | missed |
+| LSB, fine, tt | 98.2 ps | 90 to 110 ps | met, extracted core |
+| LSB, coarse, tt | 200.6 ps | 360 to 440 ps | missed |
+| LSB, fine, every corner | 65.8 (ff_hot) to 174.4 ps (ss_cold) | 50 to 200 ps | met |
+| LSB, coarse, every corner | 108.1 (ff_hot) to 469.8 ps (ss_cold) | 200 to 800 ps | missed at ff_hot |
+| zero-input offset, 5 samples at each corner | at most 0.091 LSB (ss_cold) | ≤ 0.5 LSB | met, extracted core |
+| 63-unit path sigma/mean, tt, 30 samples | 0.00283 | ≤ 0.00397 | met |
+| settling after power-up, worst corner | 0.052 % (ss_cold) | ≤ 2 % | met |
+| settling after a range change, worst corner | 0.007 % (ss_cold) | ≤ 2 % | met |
+| supply current, fine, tt | 369.3 µA | ≤ 450 µA | met |
+| supply current, coarse, tt | 258.1 µA | ≤ 450 µA | met |
+| whole converter, worst code off the line, tt | 0.82 LSB | ≤ 1 LSB | met |
+| whole converter, worst code off the line, every corner | 64 LSB (ss_cold), 17.4 LSB (ff_hot) | ≤ 1 LSB | missed |
 
 At ss_cold every conversion is right except STOP leading by 25.4 ns in the coarse range,
-which reads −57 because the coarse LSB there (461 ps) is above the 403 ps that −64 needs.
-At ff_hot the coarse LSB of 120 ps saturates the ±11.6 ns coarse inputs. Both follow from
-the coarse LSB.
+which needs a coarse LSB of at most 403 ps for −64 against 470 ps there. At ff_hot the
+coarse LSB of 108 ps saturates the ±11.6 ns coarse inputs. Both follow from the coarse
+LSB. At tt the coarse inputs of ±11.6 ns reach codes ±61 at a 200 ps coarse LSB, which is
+where the 0.82 LSB comes from.
 
-Other figures of the same circuits: the step on VBN during a full-scale path is 0.44 mV at
-tt and 0.26 mV at ss_cold (`make kick`, `doc/bias_kick.rst`); the D − P skew of a stage is
-within 0.5 ps at tt and ss_cold (`make timing`, `doc/stage_timing.rst`); and the crossings
-of the corner ranges are in `doc/crossings.rst` (`make crossings`).
+Other figures: the step on VBN during a full-scale path is 0.44 mV at tt and 0.26 mV at
+ss_cold (`make kick`, `doc/bias_kick.rst`, schematic units); the stage's grant margin is
+1.75 and its D − P skew within 0.9 ps at ss_cold with the extracted cells (`make timing`,
+`doc/stage_timing.rst`); and the crossings of the corner ranges are in `doc/crossings.rst`
+(`make crossings`, schematic units).
 
 The plot below is `make sim` at tt, a fine-range sweep of the whole converter with its
 logic (schematic). Each point is one frame's code against its input.
@@ -149,9 +166,9 @@ signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the logic with Yosys to sky130_fd_sc_hd cells, writes its SPICE netlist (`build/ctrl/tdc_ctrl.spice`), checks that the generated decks are current, and draws the leaf cells' layouts into `build/gds` (`make layout`) |
+| `make` | synthesises the logic with Yosys to sky130_fd_sc_hd cells, writes its SPICE netlist (`build/ctrl/tdc_ctrl.spice`), checks that the generated decks are current, and draws the four leaf cells and `tdc_stage8` into `build/gds` (`make layout`) |
 | `make sim` | converts a short input sweep of the whole converter at typical and writes `build/sweep_tt.png` |
-| `make test` | the tests and sign-off, as CI runs them (`pytest` and `signoff run signoff/tdc.toml`) |
+| `make test` | the tests and sign-off, as CI runs them (`pytest`, `signoff run signoff/tdc.toml` and `signoff run signoff/core.toml`) |
 | `make timing` | each stage's grant path against its wait, and D − P skew in both orders, at tt and ss_cold |
 | `make kick` | the step on VBN during a full-scale path, with its first and last unit delays, at tt and ss_cold |
 | `make crossings` | the shortest bench of each block at the crossings of the corner ranges (`benches/crossings.toml`) |
@@ -161,18 +178,19 @@ CI (`.ci/run`) installs the Python packages of `requirements.txt` and the Debian
 packages it uses, and then runs `make test`. It needs ngspice, Yosys, Icarus Verilog and
 `signoff` on the path, and the SKY130 kit under `$PDK_ROOT`.
 
-Each bench's CPU time below was read from one `signoff sim` of the committed circuits (one
-ngspice thread a run, on a busy 8-core machine), and the benches of a whole sign-off add
-up to about 130 CPU minutes.
+Each bench's CPU time below was read from one `signoff sim` of the committed circuits with
+the extracted leaf cells (one ngspice thread a run, on a busy 8-core machine, so they read
+somewhat high).
 
 | bench | CPU time | runs in a sign-off |
 |---|---|---|
-| lsb | 2.7 to 3.2 min a corner | tt, ss_cold, ff_hot |
-| path63 | 42 min for 30 samples (84 s a sample) | tt, 30 samples |
-| offset | 5.7 min for all 15 calls | tt, ss_cold, ff_hot, 5 samples each |
-| settle | 2.1 to 2.3 min a corner | tt, ss_cold, ff_hot, and again for the planted fault |
-| supply | 10 min | tt |
-| convert | 14.5 to 16.7 min a corner | tt, ss_cold, ff_hot |
+| lsb | 4.7 to 5.4 min a corner | tt, ss_cold, ff_hot |
+| path63 | 2.2 min a sample | tt, 30 samples |
+| offset | 7.4 min for all 15 calls | tt, ss_cold, ff_hot, 5 samples each |
+| settle | 2 min a corner | tt, ss_cold, ff_hot, and again for the planted fault |
+| supply | 16 min | tt |
+| convert | 23 to 24 min a corner | tt, ss_cold, ff_hot |
+| stage8 (core) | under a minute | tt, with DRC, LVS and extraction of the core |
 
 `.ci/run` on a clean clone with an empty HOME took 23 minutes of wall time (1394 s) on
 8 cores, and 113 CPU minutes in all, tests and sign-off included. Its sign-off ended in
@@ -184,7 +202,7 @@ SIGNOFF OPEN, with every failing row on the pending list.
 |---|---|
 | `cells/` | one SPICE subcircuit a block (`tdc_unit`, `tdc_line`, `tdc_wait`, `tdc_mutex`, `tdc_steer`, `tdc_stages`, `tdc_rx`, `tdc_iref`, `tdc_bias`, `tdc_analog`, `tdc`) |
 | `rtl/` | the control logic and its synthesis rules |
-| `layout/` | the gdstk script that draws the leaf cells (`tdc_wait`, `tdc_mutex`, `tdc_steer` so far) |
+| `layout/` | the gdstk script that draws the leaf cells and places `tdc_stage8` |
 | `benches/` | ngspice decks and the scripts that turn their records into figures |
 | `sizing/` | the sweeps that the device sizes come from, with their tables |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
