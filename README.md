@@ -75,7 +75,7 @@ kit's cell netlists. No figure comes from the numpy model, which is not built ye
 | LSB, coarse, every corner | 108.1 (ff_hot) to 469.8 ps (ss_cold) | 200 to 800 ps | missed at ff_hot |
 | zero-input offset, 5 samples at each corner | at most 0.091 LSB (ss_cold) | ≤ 0.5 LSB | met, extracted core |
 | 63-unit path sigma/mean, tt, 30 samples | 0.00283 | ≤ 0.00397 | met |
-| settling after power-up, worst corner | 0.052 % (ss_cold) | ≤ 2 % | met |
+| settling after power-up, worst corner | 0.050 % (ss_cold) | ≤ 2 % | met |
 | settling after a range change, worst corner | 0.007 % (ss_cold) | ≤ 2 % | met |
 | supply current, fine, tt | 369.3 µA | ≤ 450 µA | met |
 | supply current, coarse, tt | 258.1 µA | ≤ 450 µA | met |
@@ -192,9 +192,11 @@ somewhat high).
 | convert | 23 to 24 min a corner | tt, ss_cold, ff_hot |
 | stage8 (core) | under a minute | tt, with DRC, LVS and extraction of the core |
 
-`.ci/run` on a clean clone with an empty HOME took 23 minutes of wall time (1394 s) on
-8 cores, and 113 CPU minutes in all, tests and sign-off included. Its sign-off ended in
-SIGNOFF OPEN, with every failing row on the pending list.
+`.ci/run` on a clean clone with an empty HOME took 37 minutes of wall time (2221 s) on
+8 cores, and 189 CPU minutes in all, synthesis, tests and both sign-offs included, which is
+close to the 200 CPU minutes that a two-core machine can finish within two hours.
+`signoff/core.toml` ended in SIGNOFF PASS and `signoff/tdc.toml` in SIGNOFF OPEN, with
+every failing row on the pending list.
 
 ## Layout of the repository
 
