@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tdc.toml
 
-.PHONY: all decks check-decks layout test pytest signoff sim timing kick crossings clean
+.PHONY: all decks check-decks layout test pytest signoff sim timing kick crossings datasheet clean
 
 all: ctrl check-decks layout
 
@@ -72,6 +72,10 @@ crossings: all
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || failed=1; \
 	  echo "== $$corner"; grep -E '^(row|[a-z_]+ [a-z_]+:)' build/crossings/$$corner.log; \
 	done; exit $$failed
+
+# datasheet table and curves from the last sign-off run
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

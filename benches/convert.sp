@@ -165,8 +165,13 @@ CLARM ARM 0 10f
 .save v(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(err)
 
 .control
-alterparam range=0
-reset
+let logic_supply = @vddd[dc]
+* fine range, set by alter, because alterparam needs a reset that parses the netlist again
+alter @vrng[dc] = 0
+alter rstaf = 500
+alter rstac = 1.0000005e9
+alter rstof = 500
+alter rstoc = 1.0000005e9
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
 tran 1n 454.0n
@@ -262,8 +267,12 @@ meas tran s_valid FIND v(valid) AT=453.0n
 meas tran s_err FIND v(err) AT=453.0n
 echo "rec frame range=fine index=8 t_in=0 expect=none code6=$&s_code6 code5=$&s_code5 code4=$&s_code4 code3=$&s_code3 code2=$&s_code2 code1=$&s_code1 code0=$&s_code0 valid=$&s_valid err=$&s_err vdd=$&supply"
 destroy all
-alterparam range=1
-reset
+* coarse range, set by alter, because alterparam needs a reset that parses the netlist again
+alter @vrng[dc] = $&logic_supply
+alter rstaf = 1.0000005e9
+alter rstac = 500
+alter rstof = 1.0000005e9
+alter rstoc = 500
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
 tran 1n 704.0n

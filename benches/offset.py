@@ -1,4 +1,4 @@
-"""Zero-input offset of the fine range: the sign threshold of the front, over the LSB of line8 in the same sample."""
+"""Zero-input offset of the fine range: the sign threshold of the front, over the LSB of a line8 run with the same seed."""
 
 import os
 import re
@@ -81,7 +81,10 @@ def same_draw(record, first):
 
 
 def measure_offset(simulate_front, simulate_line, note=lambda line: None):
-    """zero_ps (signed), zero_lsb (unsigned, in this sample's LSB) and lsb_ps.
+    """zero_ps (signed), zero_lsb (unsigned, over the line8 LSB) and lsb_ps.
+
+    The line8 deck draws its reference and bias in its own netlist order, so its LSB is that of
+    a sample of the same statistics, not exactly this sample's.
 
     simulate_line() runs line8 and returns its log, and simulate_front(t_in) runs the front at one input.
     """

@@ -149,8 +149,13 @@ CLARM ARM 0 10f
 .save v(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(err) i(vdd) i(vddd)
 
 .control
-alterparam range=0
-reset
+let logic_supply = @vddd[dc]
+* fine range, set by alter, because alterparam needs a reset that parses the netlist again
+alter @vrng[dc] = 0
+alter rstaf = 500
+alter rstac = 1.0000005e9
+alter rstof = 500
+alter rstoc = 1.0000005e9
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
 tran 1n 396.0n
@@ -158,8 +163,12 @@ let supply = v(vdd)[0]
 wrdata supply_fine.txt i(vdd) i(vddd)
 echo "rec supply range=fine t0=45.0e-9 t1=395.0e-9 frames=7"
 destroy all
-alterparam range=1
-reset
+* coarse range, set by alter, because alterparam needs a reset that parses the netlist again
+alter @vrng[dc] = $&logic_supply
+alter rstaf = 1.0000005e9
+alter rstac = 500
+alter rstof = 1.0000005e9
+alter rstoc = 500
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
 tran 1n 396.0n

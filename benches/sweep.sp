@@ -119,8 +119,13 @@ CLARM ARM 0 10f
 .save v(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(err)
 
 .control
-alterparam range=0
-reset
+let logic_supply = @vddd[dc]
+* fine range, set by alter, because alterparam needs a reset that parses the netlist again
+alter @vrng[dc] = 0
+alter rstaf = 500
+alter rstac = 1.0000005e9
+alter rstof = 500
+alter rstoc = 1.0000005e9
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
 tran 1n 454.0n

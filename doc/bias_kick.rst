@@ -19,26 +19,32 @@ of the first and last units of line32.
      - last unit of line32 (ps)
    * - tt
      - fine
-     - 0.44
-     - 104.3
-     - 101.5
+     - 2.28
+     - 102.0
+     - 97.9
    * - tt
      - coarse
-     - 0.59
-     - 203.8
-     - 202.8
+     - 3.77
+     - 199.6
+     - 199.3
    * - ss_cold
      - fine
-     - 0.26
-     - 173.8
-     - 173.5
+     - 1.63
+     - 174.8
+     - 174.7
    * - ss_cold
      - coarse
-     - 0.32
-     - 428.3
-     - 435.1
+     - 2.60
+     - 464.2
+     - 469.5
 
-The step stays under the 1 mV budget at both corners, and the first and last units of
-line32 agree within 3 % (the first unit's input is the bench's 500 Ω source, not a unit).
-The figures come from the schematic, in runs of ``signoff sim signoff/tdc.toml kick``.
-ff_hot was not run. The four 30 × 30 µm MIM capacitors and the units' own gates hold VBN.
+The step misses the 1 mV budget at both corners. It was 0.44 mV at tt on schematic units,
+before node M of the unit was precharged with X, before the reference grew to twenty legs
+and before the leaf cells were extracted. Which of these changes raised it is not yet
+traced. The first and last units of
+line32 still agree within 4 % (the first unit's input is the bench's 500 Ω source, not a
+unit, which accounts for most of that), and the model bench takes every unit's delay from
+a run of the whole path, so the kick's share of the DNL is inside that bench's figure.
+The figures come from runs of ``make kick`` (``signoff sim signoff/tdc.toml kick``), with
+the core's leaf cells extracted and the reference and bias from the schematic. ff_hot was
+not run. The four 30 × 30 µm MIM capacitors and the units' own gates hold VBN.

@@ -89,7 +89,49 @@ def pwl(name, node, pulses):
     return "\n".join(lines)
 
 
-def deck(title, cases, supply):
+OPEN_OHM = "1.0000005e9"
+
+
+PINS = ["code6", "code5", "code4", "code3", "code2", "code1", "code0", "valid", "err"]
+
+
+def frame_records(rng, frames, sample_after=SAMPLE_AFTER_CAPTURE, t_text=None):
+    """Control lines that read every frame's outputs after its capture edge and echo a record.
+
+    t_text(index) gives the record's input; by default the frame's own input in ns.
+    """
+    out = []
+    for index, (expect, t_in, shape) in enumerate(frames):
+        arm, capture = frame_times(rng, index)
+        at = capture + sample_after
+        for pin in PINS:
+            out.append(f"meas tran s_{pin} FIND v({pin}) AT={at:.1f}n")
+        if t_text:
+            text = t_text(index)
+        else:
+            text = "0" if t_in is None else f"{t_in:.3f}e-9"
+        fields = " ".join(f"{pin}=$&s_{pin}" for pin in PINS)
+        out.append(f"echo \"rec frame range={rng} index={index} t_in={text} expect={expect} {fields} vdd=$&supply\"")
+    return out
+
+
+def frame_edges(cases):
+    """START and STOP pulses of every range, in ns."""
+    runs = []
+    for rng, frames in cases.items():
+        starts, stops = [], []
+        for index, (expect, t_in, shape) in enumerate(frames):
+            start, stop = edges(rng, index, t_in, shape)
+            if start:
+                starts.append(start)
+            if stop:
+                stops.append(stop)
+        runs.append((rng, frames, starts, stops))
+    return runs
+
+
+def netlist(title, runs):
+    """The whole converter with its sources, up to the control section."""
     out = [title, f"* written by scripts/make_frame_decks.py; edit that script, not this file",
            ".include $ROOT/cells/tdc_line.sp",
            ".include $ROOT/cells/tdc_stages.sp",
@@ -110,16 +152,6 @@ def deck(title, cases, supply):
            "RRNG RNGS RANGE 500",
            ".param range=0",
            ""]
-    runs = []
-    for rng, frames in cases.items():
-        starts, stops = [], []
-        for index, (expect, t_in, shape) in enumerate(frames):
-            start, stop = edges(rng, index, t_in, shape)
-            if start:
-                starts.append(start)
-            if stop:
-                stops.append(stop)
-        runs.append((rng, frames, starts, stops))
 
     # one pair of START and STOP sources a range, picked by the range parameter
     for rng, frames, starts, stops in runs:
@@ -135,14 +167,26 @@ def deck(title, cases, supply):
             "* pin loads",
             *[f"CL{pin} {pin} 0 10f" for pin in ("CODE6", "CODE5", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "VALID", "ERR", "ARM")],
             ""]
+    return out
+
+
+def deck(title, cases, supply):
+    runs = frame_edges(cases)
+    out = netlist(title, runs)
     saves = "v(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(err)"
     if supply:
         saves += " i(vdd) i(vddd)"
-    out += [f".save {saves}", "", ".control"]
+    out += [f".save {saves}", "", ".control", "let logic_supply = @vddd[dc]"]
     for rng, frames, starts, stops in runs:
         last_arm, last_capture = frame_times(rng, len(frames) - 1)
         stop_time = last_capture + (1.0 if supply else SAMPLE_AFTER_CAPTURE + 1.0)
-        out += [f"alterparam range={0 if rng == 'fine' else 1}", "reset",
+        coarse = rng == "coarse"
+        out += [f"* {rng} range, set by alter, because alterparam needs a reset that parses the netlist again",
+                f"alter @vrng[dc] = {'$&logic_supply' if coarse else '0'}",
+                f"alter rstaf = {OPEN_OHM if coarse else 500}",
+                f"alter rstac = {500 if coarse else OPEN_OHM}",
+                f"alter rstof = {OPEN_OHM if coarse else 500}",
+                f"alter rstoc = {500 if coarse else OPEN_OHM}",
                 "* an operating point that fails voids the run here, before tran can fall back to a transient one",
                 "op",
                 f"tran 1n {stop_time:.1f}n",
@@ -153,15 +197,7 @@ def deck(title, cases, supply):
                     f"echo \"rec supply range={rng} t0={first_capture - FRAME_CYCLES[rng] * CLOCK:.1f}e-9 "
                     f"t1={last_capture:.1f}e-9 frames={len(frames) - 1}\""]
         else:
-            for index, (expect, t_in, shape) in enumerate(frames):
-                arm, capture = frame_times(rng, index)
-                at = capture + SAMPLE_AFTER_CAPTURE
-                pins = ["code6", "code5", "code4", "code3", "code2", "code1", "code0", "valid", "err"]
-                for pin in pins:
-                    out.append(f"meas tran s_{pin} FIND v({pin}) AT={at:.1f}n")
-                t_text = "0" if t_in is None else f"{t_in:.3f}e-9"
-                fields = " ".join(f"{pin}=$&s_{pin}" for pin in pins)
-                out.append(f"echo \"rec frame range={rng} index={index} t_in={t_text} expect={expect} {fields} vdd=$&supply\"")
+            out += frame_records(rng, frames)
         out.append("destroy all")
     out += [".endc", ".end", ""]
     return "\n".join(out)

@@ -23,7 +23,12 @@ hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__c
 insbuf -buf sky130_fd_sc_hd__buf_2 A X
 opt_clean -purge
 
+# Every cell and net gets a public name, so both netlists below name them alike.
+# Tcl has its own rename, so this one goes through yosys.
+yosys rename -enumerate
+
 check -assert
 stat -liberty $liberty
 
 write_verilog -noattr -noexpr -nohex -nodec $netlist
+write_json $::env(CTRL_JSON)

@@ -1,4 +1,0 @@
-module top(a, y);
-  input a;
-  output y;
-  lib__inv_1 gate (.A(a), .Y(

@@ -22,6 +22,10 @@ RANGE -> tdc_ctrl -> tdc_iref (x4 mirror) -> tdc_bias -> VBN to every unit
 CLK, RST_N -> tdc_ctrl -> RST, ARM (to the receivers, MUTEXes and steers; ARM also a pin)
 ```
 
+The datasheet, `doc/datasheet.md`, describes the IP as a user sees it: pins, frame timing,
+ranges, settling, and every row of the specification at every corner with its figure and
+the run that made it.
+
 ## Design
 
 Each delay unit is precharged. In reset its node X (and the node M below its enable
@@ -30,17 +34,18 @@ whose source sits on VSS and whose gate is the shared VBN line, and that current
 discharges X. A CMOS inverter senses X near VDD/2 and raises OUT, which starts the next
 unit. No device fights the timed edge, and every unit is its own instance. The
 starving device (6/0.5 µm) is in strong inversion, so a unit's delay spreads by about 1 %
-over mismatch.
+over mismatch (`sizing/chain.txt`, schematic, one fixed-seed chain of 40 units).
 
 All units copy one current. The reference is a constant-gm beta multiplier (K = 16,
 I·R of 0.26 V) with matched area in its pair, mirror, output legs and resistor, and RANGE
 steers fifteen of its twenty output legs to VSS in the coarse range. The bias turns that
 current into VBN with a diode made of 45 copies of the starving device in three series
 strings, so the unit and the diode follow one another over the corners. The reference and
-the diode together spread the units' current by about 0.3 % over mismatch.
+the diode together spread the units' current by about 0.3 % over mismatch
+(`sizing/spread.txt`, schematic, 30 samples at tt).
 
 The unit's sense inverter lags the slow ramp on X by a time that does not scale with the
-current, about two thirds of the 100 ps fine LSB. The coarse range, a quarter of the
+current, about two thirds of the 100 ps fine LSB (`sizing/chain.txt`). The coarse range, a quarter of the
 current, therefore reaches only about 2.1 times the fine LSB instead of four, and the
 coarse LSB misses its rows (see `doc/unit_precharged.rst` for the attempts and the floor
 behind it).
@@ -88,11 +93,11 @@ coarse LSB of 108 ps saturates the ±11.6 ns coarse inputs. Both follow from the
 LSB. At tt the coarse inputs of ±11.6 ns reach codes ±61 at a 200 ps coarse LSB, which is
 where the 0.82 LSB comes from.
 
-Other figures: the step on VBN during a full-scale path is 0.44 mV at tt and 0.26 mV at
-ss_cold (`make kick`, `doc/bias_kick.rst`, schematic units); the stage's grant margin is
-1.75 and its D − P skew within 0.9 ps at ss_cold with the extracted cells (`make timing`,
-`doc/stage_timing.rst`); and the crossings of the corner ranges are in `doc/crossings.rst`
-(`make crossings`, schematic units).
+Other figures: the step on VBN during a full-scale path is 2.3 mV at tt and 1.6 mV at
+ss_cold, over its 1 mV budget (`make kick`, `doc/bias_kick.rst`, extracted leaf cells);
+the stage's grant margin is 1.75 and its D − P skew within 0.9 ps at ss_cold with the
+extracted cells (`make timing`, `doc/stage_timing.rst`); and the crossings of the corner
+ranges are in `doc/crossings.rst` (`make crossings`, extracted leaf cells).
 
 The plot below is `make sim` at tt, a fine-range sweep of the whole converter with its
 logic (schematic). Each point is one frame's code against its input.
@@ -173,10 +178,12 @@ signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in
 | `make kick` | the step on VBN during a full-scale path, with its first and last unit delays, at tt and ss_cold |
 | `make crossings` | the shortest bench of each block at the crossings of the corner ranges (`benches/crossings.toml`) |
 | `make decks` | rewrites `benches/convert.sp`, `benches/sweep.sp` and `benches/supply.sp` from `scripts/make_frame_decks.py` |
+| `make datasheet` | rewrites the table of `doc/datasheet.md` and its curves in `doc/datasheet/` from the last sign-off run in `build/signoff/tdc` |
 
 CI (`.ci/run`) installs the Python packages of `requirements.txt` and the Debian
-packages it uses, and then runs `make test`. It needs ngspice, Yosys, Icarus Verilog and
-`signoff` on the path, and the SKY130 kit under `$PDK_ROOT`.
+packages it uses, and then runs `make test`. It needs ngspice, Yosys, Icarus Verilog,
+OpenROAD and `signoff` on the path, the SKY130 kit under `$PDK_ROOT` and the OpenROAD
+flow scripts under `$FLOW_HOME` (by default `/opt/pdk` and `/opt/orfs/flow`).
 
 Each bench's CPU time below was read from one `signoff sim` of the committed circuits with
 the extracted leaf cells (one ngspice thread a run, on a busy 8-core machine, so they read
