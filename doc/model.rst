@@ -70,3 +70,25 @@ centres of sixteen codes from −60 to +59 and writes them as a rawfile. ngspice
 sets the STOP edges, and runs sixteen frames, 0.8 µs in all. The block frames run at the
 converter deck's own tolerances, so the model and the codes it is compared with come from
 the same numerics.
+
+Simulator traps
+---------------
+
+These cost a run each while the benches were written.
+
+* In ngspice's control language ``>`` redirects output, so ``let x = a > b`` compares
+  nothing and leaves ``x`` unset. Comparisons use ``gt`` and ``lt``.
+* KLU has no noise analysis (``doAnalyses: operation not supported``), so the block deck
+  switches to ``option sparse`` for its noise runs and back to ``option klu`` after them.
+* A ``.save`` line in the netlist leaves a noise analysis with nothing to store (``no data
+  saved for Noise analysis``). The block deck saves its nets with a ``save`` command after
+  the noise runs instead.
+* ``destroy all`` also removes vectors made with ``let`` after an analysis, so a value that
+  must outlive its plot (the B run's input, the loaded code-centre inputs) is kept in a
+  variable with ``set``. Vectors made before the first analysis live in the constant plot
+  and survive.
+* The default ``reltol`` of 1e-3 moved the mean unit delay of the block runs by 1.6 % at tt
+  against 1e-4, and added 0.45 ps rms to single units, so the block runs keep the 1e-4 of
+  the ``lsb`` and ``path63`` benches. ``agree`` runs its block frames inside the converter
+  deck, at that deck's tolerances, so that the model and the codes it is held to share
+  their numerics.
