@@ -21,11 +21,13 @@ TIMEOUT_SECONDS = 1800
 # The lines then run as late in the window as in a conversion, because X relaxes slowly after
 # RST and a later edge is slightly faster. LONG covers 63 units at twice the nominal fine T_u,
 # the row's own limit, so the earlier edge takes every D track, and the grant check fails a
-# run where it does not.
+# run where it does not. TAIL lets the later edge cross its seven P tracks after the earlier
+# edge's last stage: at ss_cold a stage takes 1.3 ns, and a 7 ns tail ended the run before
+# the later edge reached stage 0.
 EDGE_A = 18e-9
 EDGE_B = 14e-9
 LONG = 13e-9
-TAIL = 7e-9
+TAIL = 10e-9
 
 # parallel bisection of the seven MUTEX offsets, in seconds of t_B - t_A
 # The bracket is off centre, so a corner without mismatch never sees an input of exactly zero.

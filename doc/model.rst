@@ -34,7 +34,7 @@ then runs:
 
 #. an operating point and two noise analyses (VBN, and a copy of a unit's starving device
    at VBN's level);
-#. a transient with START first by 16 ns, late in the window as in a conversion, in which
+#. a transient with START first by 13 ns, late in the window as in a conversion, in which
    every stage grants A. The crossing of every unit's output gives each unit's delay, and
    the stage inputs and outputs give s_A;
 #. a transient at the centre of code −22, where every stage grants B. Its input is set in
@@ -43,6 +43,9 @@ then runs:
    ±40 ps to 0.6 ps. VBN is grounded through its resistor in these runs, so no line runs
    while the MUTEXes decide, and the sign stage is driven through its receivers from the
    pins.
+
+The transients end 10 ns after the later edge, which lets that edge cross its seven P
+tracks after the earlier edge has left the last stage.
 
 The session keeps one draw of the mismatch, since it is one sample and nothing is
 reparsed. The bench fails if any run grants the wrong track, if a MUTEX stays undecided or
@@ -92,3 +95,12 @@ These cost a run each while the benches were written.
   the ``lsb`` and ``path63`` benches. ``agree`` runs its block frames inside the converter
   deck, at that deck's tolerances, so that the model and the codes it is held to share
   their numerics.
+
+Failures met
+------------
+
+* The first CI run of the model bench failed all three samples at ss_cold with "stage 0 has
+  no delays": the later edge had reached stage 1 but not stage 0 when the run ended 7 ns
+  after it. At ss_cold each stage's P track with its wait and steer takes about 1.3 ns, so
+  seven of them need 9 ns. The transients now end 10 ns after the later edge; the
+  ``agree`` bench's block frames already ended 10 ns after it.
