@@ -1,0 +1,62 @@
+Cost of a sign-off run
+======================
+
+The benches of ``signoff/tdc.toml`` run every row at the corners and samples that the
+specification sets: the LSB at three corners, the zero offset at five samples of three
+corners, the 63-unit path at thirty samples, the model at three samples of three corners,
+the model's agreement and the whole converter at three corners each, the settling at three
+corners, the supply current once, and the planted faults again, each with the whole run
+count of its row (the line16 fault reruns all nine model runs).
+
+Every one of those runs simulates the analog top or the whole converter at transistor
+level, with the unit, wait, MUTEX and steer extracted. One accepted time point of the
+analog top costs about 0.1 s of CPU (about 1 100 kit MOSFETs and their parasitic
+capacitors), and a line's edges hold the step near 7.5 ps while they run, so a block run
+with all six lines active costs 3 to 5 CPU-minutes.
+
+Figures of the CI run on a clean clone (8 cores, all busy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU-minutes a run
+   * - path63
+     - 30
+     - 2.2
+   * - model
+     - 9, and 9 for the line16 fault
+     - 8 to 11
+   * - agree
+     - 3
+     - 30 to 40
+   * - convert
+     - 3
+     - 30 to 35
+   * - supply
+     - 1
+     - 17
+   * - lsb, offset, settle
+     - 3, 15, 3 and 3 for the start-up fault
+     - 5, 0.5, 2
+
+The rows of signoff/tdc.toml took 71 minutes of wall time before the faults.
+
+Attempts to cut it
+------------------
+
+#. The block runs of the model at the default ``reltol`` of 1e-3 instead of 1e-4 took
+   4.2 CPU-minutes instead of 9.4 at tt (both on a busy machine). The unit delays moved
+   by 1.6 % together and by 0.45 ps rms one by one, the skews by up to 2.2 ps, and the
+   model's DNL at tt rose from 0.017 to 0.037 LSB and its INL from 0.027 to 0.060 LSB.
+   That numerical error is of the order of the mismatch the rows measure, so the block
+   runs keep 1e-4. Even so the whole run would stay near 400 CPU-minutes.
+#. The idle part of a delay run was measured: 102 of 2 719 time points lie before the
+   earlier edge, so starting the edges earlier saves nothing, and the edges must run late
+   in the window in any case, as in a conversion (unit-held-node).
+#. The MUTEX bisection takes about a quarter of a model run (seven 5.5 ns transients).
+   Fewer steps would coarsen the offsets past 0.6 ps; this was not changed.
+
+What would cut it is fewer transistor runs, which the specification's row counts fix, or a
+faster simulation of the analog top, which has not been found.
