@@ -10,8 +10,8 @@ count of its row (the line16 fault reruns all nine model runs).
 
 Every one of those runs simulates the analog top or the whole converter at transistor
 level, with the unit, wait, MUTEX and steer extracted. One accepted time point of the
-analog top costs about 0.1 s of CPU (about 1 100 kit MOSFETs and their parasitic
-capacitors), and a line's edges hold the step near 7.5 ps while they run, so a block run
+analog top costs about 0.1 s of CPU (measured in the tt block run of the model bench,
+on a busy machine), and a line's edges hold the step near 7.5 ps while they run, so a block run
 with all six lines active costs 3 to 5 CPU-minutes.
 
 Figures of the CI run on a clean clone (8 cores, all busy):
