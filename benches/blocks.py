@@ -34,7 +34,10 @@ TAIL = 10e-9
 BRACKET = (-39.7e-12, 40.3e-12)
 STEPS = 7
 OFFSET_EDGE = 3e-9
-OFFSET_END = 5.5e-9
+# At ss_cold a MUTEX driven about 2 ps off its offset granted 1.1 ns after its edges, and one
+# driven within 0.6 ps of it took 2.7 ns, which a 5.5 ns run cut short. The runs end 9 ns
+# after the edges, leaving inputs much closer than the last 0.6 ps step time to decide.
+OFFSET_END = 12e-9
 
 # noise integration
 NOISE_FLOOR_HZ = 1e4

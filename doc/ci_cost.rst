@@ -41,8 +41,6 @@ Figures of the CI run on a clean clone (8 cores, all busy):
      - 3, 15, 3 and 3 for the start-up fault
      - 5, 0.5, 2
 
-The rows of signoff/tdc.toml took 71 minutes of wall time before the faults.
-
 Attempts to cut it
 ------------------
 

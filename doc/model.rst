@@ -40,7 +40,7 @@ then runs:
 #. a transient at the centre of code −22, where every stage grants B. Its input is set in
    the session from the line sums of the first run, and it gives s_B;
 #. seven short transients in test mode that bisect all seven MUTEX offsets at once, within
-   ±40 ps to 0.6 ps. VBN is grounded through its resistor in these runs, so no line runs
+   ±40 ps to 0.6 ps, each 9 ns past the edges. VBN is grounded through its resistor in these runs, so no line runs
    while the MUTEXes decide, and the sign stage is driven through its receivers from the
    pins.
 
@@ -104,3 +104,7 @@ Failures met
   after it. At ss_cold each stage's P track with its wait and steer takes about 1.3 ns, so
   seven of them need 9 ns. The transients now end 10 ns after the later edge; the
   ``agree`` bench's block frames already ended 10 ns after it.
+* The second CI run failed all three samples at ss_cold with a MUTEX that "granted neither"
+  at one bisection step: at ss_cold a MUTEX within 0.6 ps of its offset granted 2.7 ns after
+  its edges (a rerun of that step to 20 ns), one about 2 ps off in 1.1 ns, and the run
+  ended 2.5 ns after the edges. The bisection's runs now end 9 ns after the edges.
