@@ -44,17 +44,20 @@ Figures of the CI run on a clean clone (8 cores, all busy):
 Attempts to cut it
 ------------------
 
+One attempt has been measured:
+
 #. The block runs of the model at the default ``reltol`` of 1e-3 instead of 1e-4 took
    4.2 CPU-minutes instead of 9.4 at tt (both on a busy machine). The unit delays moved
    by 1.6 % together and by 0.45 ps rms one by one, the skews by up to 2.2 ps, and the
    model's DNL at tt rose from 0.017 to 0.037 LSB and its INL from 0.027 to 0.060 LSB.
    That numerical error is of the order of the mismatch the rows measure, so the block
-   runs keep 1e-4. Even so the whole run would stay near 400 CPU-minutes.
-#. The idle part of a delay run was measured: 102 of 2 719 time points lie before the
-   earlier edge, so starting the edges earlier saves nothing, and the edges must run late
-   in the window in any case, as in a conversion (unit-held-node).
-#. The MUTEX bisection takes about a quarter of a model run (seven 5.5 ns transients).
-   Fewer steps would coarsen the offsets past 0.6 ps; this was not changed.
+   runs keep 1e-4. Even with it the whole run would stay near 400 CPU-minutes.
 
-What would cut it is fewer transistor runs, which the specification's row counts fix, or a
-faster simulation of the analog top, which has not been found.
+Two places were measured and left as they are. The idle part of a delay run costs little:
+102 of its 2 719 time points lie before the earlier edge, and the edges must run late in
+the window in any case, as in a conversion (unit-held-node). The MUTEX bisection is about
+a quarter of a model run; fewer steps would coarsen the offsets past 0.6 ps.
+
+What would cut the total is fewer transistor runs, which the specification's row counts
+fix, or a faster simulation of the analog top, which has not been found. Two more
+attempts are needed before the row can stand as out of reach.

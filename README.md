@@ -66,11 +66,14 @@ short, is caught by LVS.
 
 ## Results
 
-The figures below come from `signoff sim signoff/tdc.toml BENCH` runs of the committed
-circuits at the named corner, and from the CI run recorded further down, which read the
-same. In every one the unit, wait, MUTEX and steer simulate from their extracted layouts,
-and the receivers, the reference, the bias and the logic from their schematics and the
-kit's cell netlists. No figure comes from the numpy model, which is not built yet.
+The figures below come from the CI run of a clean clone recorded further down
+(`signoff run signoff/tdc.toml`, 2026-12-23), and `signoff sim` runs of the same circuits
+read the same. In every transistor run the unit, wait, MUTEX and steer simulate from their
+extracted layouts, and the receivers, the reference, the bias and the logic from their
+schematics and the kit's cell netlists. The linearity and jitter rows come from the numpy
+model (`model/tdc.py`, `doc/model.rst`), whose unit delays, stage skews and MUTEX offsets
+are measured by block runs of those circuits at the same corner and mismatch sample. The
+datasheet, `doc/datasheet.md`, gives every row at every corner.
 
 | row | figure | limit | status |
 |---|---|---|---|
@@ -80,18 +83,31 @@ kit's cell netlists. No figure comes from the numpy model, which is not built ye
 | LSB, coarse, every corner | 108.1 (ff_hot) to 469.8 ps (ss_cold) | 200 to 800 ps | missed at ff_hot |
 | zero-input offset, 5 samples at each corner | at most 0.091 LSB (ss_cold) | ≤ 0.5 LSB | met, extracted core |
 | 63-unit path sigma/mean, tt, 30 samples | 0.00283 | ≤ 0.00397 | met |
+| DNL, fine, 3 samples at each corner | at most 0.294 LSB (ss_cold) | ≤ 0.5 LSB | met, model |
+| missing codes, 3 samples at each corner | 0 | 0 | met, model |
+| INL, fine, 3 samples at each corner (stretch) | at most 0.477 LSB (ff_hot) | ≤ 0.5 LSB | met, model |
+| rms jitter of the longest path (stretch, an estimate from `.noise`) | at most 0.020 LSB (ss_cold) | ≤ 0.2 LSB | met, model |
+| model against transistors, 16 code-centre inputs at each corner | 0 LSB at tt and ff_hot, 1 LSB at ss_cold | ≤ 1 LSB | met |
 | settling after power-up, worst corner | 0.050 % (ss_cold) | ≤ 2 % | met |
 | settling after a range change, worst corner | 0.007 % (ss_cold) | ≤ 2 % | met |
-| supply current, fine, tt | 369.3 µA | ≤ 450 µA | met |
-| supply current, coarse, tt | 258.1 µA | ≤ 450 µA | met |
-| whole converter, worst code off the line, tt | 0.82 LSB | ≤ 1 LSB | met |
+| supply current, fine, tt | 368.9 µA | ≤ 450 µA | met |
+| supply current, coarse, tt | 258.3 µA | ≤ 450 µA | met |
+| whole converter, worst code off the line, tt | 1.01 LSB | ≤ 1 LSB | missed |
 | whole converter, worst code off the line, every corner | 64 LSB (ss_cold), 17.4 LSB (ff_hot) | ≤ 1 LSB | missed |
+| logic bench in Icarus: failed checks, unknown outputs after reset | 0 of 45 452, 0 (946 frames) | 0, 0 | met |
+| routed logic: setup slack (slow), hold slack (fast), routing violations | 0.823 ns, 0.155 ns, 0 | ≥ 0, ≥ 0, 0 | met |
 
 At ss_cold every conversion is right except STOP leading by 25.4 ns in the coarse range,
 which needs a coarse LSB of at most 403 ps for −64 against 470 ps there. At ff_hot the
 coarse LSB of 108 ps saturates the ±11.6 ns coarse inputs. Both follow from the coarse
-LSB. At tt the coarse inputs of ±11.6 ns reach codes ±61 at a 200 ps coarse LSB, which is
-where the 0.82 LSB comes from.
+LSB. At tt the fine range lies within 0.32 LSB of its line, and the 1.01 LSB comes from
+the coarse frame at −4.6 ns. The coarse range's offset and that frame's distance from the
+line moved with nothing but the names in the logic's netlist, which a simulation of the
+converter should not see (`doc/coarse_start.rst`); the cause is not traced yet.
+
+The model and the transistors give the same code at all sixteen inputs at tt and ff_hot.
+At ss_cold the transistors read one code higher at the four largest inputs (+43, +51 and
++59 read +44, +52 and +60, and −36 reads −37), which is the row's limit of 1 LSB.
 
 Other figures: the step on VBN during a full-scale path is 2.3 mV at tt and 1.6 mV at
 ss_cold, over its 1 mV budget (`make kick`, `doc/bias_kick.rst`, extracted leaf cells);
@@ -185,25 +201,29 @@ packages it uses, and then runs `make test`. It needs ngspice, Yosys, Icarus Ver
 OpenROAD and `signoff` on the path, the SKY130 kit under `$PDK_ROOT` and the OpenROAD
 flow scripts under `$FLOW_HOME` (by default `/opt/pdk` and `/opt/orfs/flow`).
 
-Each bench's CPU time below was read from one `signoff sim` of the committed circuits with
-the extracted leaf cells (one ngspice thread a run, on a busy 8-core machine, so they read
-somewhat high).
+Each bench's CPU time below was read from the CI run of a clean clone on 2026-12-23, with
+every one of the 8 cores busy (one ngspice thread a run), so they read high against a
+quiet machine.
 
 | bench | CPU time | runs in a sign-off |
 |---|---|---|
-| lsb | 4.7 to 5.4 min a corner | tt, ss_cold, ff_hot |
-| path63 | 2.2 min a sample | tt, 30 samples |
+| lsb | 5 to 9 min a corner | tt, ss_cold, ff_hot |
+| path63 | 2.5 to 3.5 min a sample | tt, 30 samples |
 | offset | 7.4 min for all 15 calls | tt, ss_cold, ff_hot, 5 samples each |
-| settle | 2 min a corner | tt, ss_cold, ff_hot, and again for the planted fault |
-| supply | 16 min | tt |
-| convert | 23 to 24 min a corner | tt, ss_cold, ff_hot |
+| model | 7 to 11 min a sample | 3 samples at tt, ss_cold and ff_hot, and again for the line16 fault |
+| agree | 30 to 45 min a corner | tt, ss_cold, ff_hot |
+| settle | 2 to 5 min a corner | tt, ss_cold, ff_hot, and again for the start-up fault |
+| supply | 22 min | tt |
+| convert | 30 to 35 min a corner | tt, ss_cold, ff_hot |
+| ctrl_bench, ctrl_flow | under 2 min each | once, and ctrl_bench again for the XOR fault |
 | stage8 (core) | under a minute | tt, with DRC, LVS and extraction of the core |
 
-`.ci/run` on a clean clone with an empty HOME took 37 minutes of wall time (2221 s) on
-8 cores, and 189 CPU minutes in all, synthesis, tests and both sign-offs included, which is
-close to the 200 CPU minutes that a two-core machine can finish within two hours.
-`signoff/core.toml` ended in SIGNOFF PASS and `signoff/tdc.toml` in SIGNOFF OPEN, with
-every failing row on the pending list.
+`.ci/run` on a clean clone with an empty HOME took 75 minutes of wall time on 8 cores and
+470 CPU minutes, synthesis, tests and both sign-offs included, against an aim of 60
+minutes and 200 CPU minutes (`ci-time` on the pending list, `doc/ci_cost.rst`). That run's
+faults check did not run its three planted faults, because processes of an earlier,
+stopped run wrote into its fault folders; `signoff/core.toml` ended in SIGNOFF PASS, and
+every failing row of `signoff/tdc.toml` was on the pending list.
 
 ## Layout of the repository
 
