@@ -36,11 +36,18 @@ Runs of ``signoff sim signoff/tdc.toml convert --corner tt`` on the same circuit
      - 191.58 ps
      - 0.327 LSB
 
-The range switch is not the cause. The names are: the fine range reads the same to five
-digits either way, while the coarse range's zero offset moves by a quarter of an LSB
-(about 48 ps). A circuit does not depend on its names, so either the simulator's answer
-depends on the order in which it meets the logic's devices (the convert deck runs at the
-default ``reltol`` of 1e-3), or the coarse frames start from a state that the operating
-point leaves open and that the order decides. The cause is not traced yet;
-``function_typ`` stays on the pending list with the 1.014 LSB that the committed netlist
-gives.
+The range switch is not the cause, nor is the tolerance: the renamed netlist at
+``reltol`` 1e-4 reads 1.014 LSB and the same coarse codes as at 1e-3.
+
+The one code that differs is the coarse frame at +3.4 ns, which reads +17 under Yosys'
+own names and +18 under the renamed ones. That input lies near the threshold between
+the two codes at tt (3.4 ns over a 191 ps LSB is 17.8 LSB), so a shift of a few
+picoseconds in the simulation, such as the order in which ngspice meets the logic's
+devices, moves it across. The coarse line is fitted to only four codes, so that one code
+moves the fitted offset by a quarter of an LSB, and the frame at −4.6 ns, which lies 0.8 to
+1.0 LSB off either line, decides the figure. Its distance is the coarse range's own
+nonlinearity, most likely from the parts of each stage's delay that do not scale with the
+quarter current of the coarse range, as the unit's fixed part does not (unit-fixed-part,
+lsb_coarse_typ); that has not been traced frame by frame. ``function_typ``
+stays on the pending list with the 1.014 LSB that the committed netlist gives, and it
+follows the coarse LSB's repair.

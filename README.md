@@ -100,14 +100,17 @@ datasheet, `doc/datasheet.md`, gives every row at every corner.
 At ss_cold every conversion is right except STOP leading by 25.4 ns in the coarse range,
 which needs a coarse LSB of at most 403 ps for −64 against 470 ps there. At ff_hot the
 coarse LSB of 108 ps saturates the ±11.6 ns coarse inputs. Both follow from the coarse
-LSB. At tt the fine range lies within 0.32 LSB of its line, and the 1.01 LSB comes from
-the coarse frame at −4.6 ns. The coarse range's offset and that frame's distance from the
-line moved with nothing but the names in the logic's netlist, which a simulation of the
-converter should not see (`doc/coarse_start.rst`); the cause is not traced yet.
+LSB. At tt the fine range lies within 0.32 LSB of its line, and the 1.01 LSB comes from the
+coarse frame at −4.6 ns, which lies 0.8 to 1.0 LSB off the coarse line, most likely because parts of
+each stage's delay do not scale with the coarse range's quarter current (unit-fixed-part;
+not traced frame by frame). Another frame, at +3.4 ns, sits
+near a code threshold and flips with as little as the naming of the logic's netlist, which
+moves the fitted line; the same circuits read 0.82 LSB in an earlier run
+(`doc/coarse_start.rst`).
 
 The model and the transistors give the same code at all sixteen inputs at tt and ff_hot.
-At ss_cold the transistors read one code higher at the four largest inputs (+43, +51 and
-+59 read +44, +52 and +60, and −36 reads −37), which is the row's limit of 1 LSB.
+At ss_cold the transistors read one code further out at four inputs (+43, +51 and +59
+read +44, +52 and +60, and −36 reads −37), which is the row's limit of 1 LSB.
 
 Other figures: the step on VBN during a full-scale path is 2.3 mV at tt and 1.6 mV at
 ss_cold, over its 1 mV budget (`make kick`, `doc/bias_kick.rst`, extracted leaf cells);
