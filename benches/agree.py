@@ -24,10 +24,11 @@ GRANT = "xtdc.g"
 # the codes are read 3 ns after each capture edge, so sixteen frames end inside 0.8 us
 SAMPLE_AFTER_NS = 3.0
 # block frames: START in its slot of frame 0, STOP first 12 ns after ARM rises, as late in the
-# window as a conversion's edges; the window closes 40 ns after ARM
+# window as a conversion's edges; the window closes 40 ns after ARM, and the frames end as
+# the block runs do
 EDGE_A = (frames.FIRST_EDGE + frames.START_SLOT["fine"]) * 1e-9
 EDGE_B = (frames.FIRST_EDGE + 12.0) * 1e-9
-BLOCK_END = 23e-9
+BLOCK_END = blocks.LONG + blocks.TAIL
 TIMEOUT_SECONDS = 3600
 
 

@@ -14,7 +14,8 @@ analog top costs about 0.1 s of CPU (measured in the tt block run of the model b
 on a busy machine), and a line's edges hold the step near 7.5 ps while they run, so a block run
 with all six lines active costs 3 to 5 CPU-minutes.
 
-Figures of the CI run on a clean clone (8 cores, all busy):
+CPU time of each bench's ngspice processes, read with ``ps`` every 10 s during the CI run
+of a clean clone of 2026-12-23 (commit 0a58759, 8 cores, all busy):
 
 .. list-table::
    :header-rows: 1
@@ -22,24 +23,39 @@ Figures of the CI run on a clean clone (8 cores, all busy):
    * - bench
      - runs
      - CPU-minutes a run
+     - CPU-minutes in all
    * - path63
      - 30
-     - 2.2
+     - 3.5 to 4.4
+     - 122
    * - model
-     - 9, and 9 for the line16 fault
-     - 8 to 11
+     - 9, and 9 again for the line16 fault
+     - 6.9 to 12.5
+     - about 85, and as much again for the fault
    * - agree
      - 3
-     - 30 to 40
+     - 31.8 to 35.0
+     - 100
    * - convert
      - 3
-     - 30 to 35
+     - 29.7 to 31.7
+     - 92
+   * - lsb
+     - 3
+     - 8.5 to 9.8
+     - 27
    * - supply
      - 1
-     - 17
-   * - lsb, offset, settle
-     - 3, 15, 3 and 3 for the start-up fault
-     - 5, 0.5, 2
+     - 24.2
+     - 24
+   * - settle
+     - 3, and 3 for the start-up fault
+     - 4.0 to 4.2, and about 2
+     - 18
+
+The offset bench and the logic's benches were not read in that run. The benches above
+alone come to more than 550 CPU-minutes, nearly three times the 200 that a two-core machine
+can finish within two hours.
 
 Attempts to cut it
 ------------------
@@ -51,7 +67,7 @@ One attempt has been measured:
    by 1.6 % together and by 0.45 ps rms one by one, the skews by up to 2.2 ps, and the
    model's DNL at tt rose from 0.017 to 0.037 LSB and its INL from 0.027 to 0.060 LSB.
    That numerical error is of the order of the mismatch the rows measure, so the block
-   runs keep 1e-4. Even with it the whole run would stay near 400 CPU-minutes.
+   runs keep 1e-4. Even with it the whole run would stay above 450 CPU-minutes.
 
 Two places were measured and left as they are. The idle part of a delay run costs little:
 102 of its 2 719 time points lie before the earlier edge, and the edges must run late in

@@ -40,12 +40,13 @@ then runs:
 #. a transient at the centre of code −22, where every stage grants B. Its input is set in
    the session from the line sums of the first run, and it gives s_B;
 #. seven short transients in test mode that bisect all seven MUTEX offsets at once, within
-   ±40 ps to 0.6 ps, each 9 ns past the edges. VBN is grounded through its resistor in these runs, so no line runs
-   while the MUTEXes decide, and the sign stage is driven through its receivers from the
+   ±40 ps to 0.6 ps, each ending 9 ns after the edges. VBN is grounded through its
+   resistor in these runs, so no line runs while the MUTEXes decide, and the sign stage is driven through its receivers from the
    pins.
 
-The transients end 10 ns after the later edge, which lets that edge cross its seven P
-tracks after the earlier edge has left the last stage.
+Both delay transients end 23 ns after their earlier edge (13 ns apart plus 10 ns), so the first ends 10 ns
+after its later edge, which lets that edge cross its seven P tracks after the earlier edge
+has left the last stage; in the second the later edge comes sooner and has longer.
 
 The session keeps one draw of the mismatch, since it is one sample and nothing is
 reparsed. The bench fails if any run grants the wrong track, if a MUTEX stays undecided or
@@ -102,8 +103,9 @@ Failures met
 * The first CI run of the model bench failed all three samples at ss_cold with "stage 0 has
   no delays": the later edge had reached stage 1 but not stage 0 when the run ended 7 ns
   after it. At ss_cold each stage's P track with its wait and steer takes about 1.3 ns, so
-  seven of them need 9 ns. The transients now end 10 ns after the later edge; the
-  ``agree`` bench's block frames already ended 10 ns after it.
+  seven of them need 9 ns. The first transient now ends 10 ns after the later edge; the
+  ``agree`` bench's block frames already ended there, and now take that end from the block
+  runs' own constants.
 * The second CI run failed all three samples at ss_cold with a MUTEX that "granted neither"
   at one bisection step: at ss_cold a MUTEX within 0.6 ps of its offset granted 2.7 ns after
   its edges (a rerun of that step to 20 ns), one about 2 ps off in 1.1 ns, and the run

@@ -204,21 +204,21 @@ packages it uses, and then runs `make test`. It needs ngspice, Yosys, Icarus Ver
 OpenROAD and `signoff` on the path, the SKY130 kit under `$PDK_ROOT` and the OpenROAD
 flow scripts under `$FLOW_HOME` (by default `/opt/pdk` and `/opt/orfs/flow`).
 
-Each bench's CPU time below was read from the CI run of a clean clone on 2026-12-23, with
-every one of the 8 cores busy (one ngspice thread a run), so they read high against a
-quiet machine.
+Each bench's CPU time below is the CPU time of its ngspice processes, read with `ps` every
+10 s during the CI run of a clean clone of 2026-12-23 (commit 0a58759), with all 8 cores
+busy, one ngspice thread a run; on a quiet machine they read lower.
 
 | bench | CPU time | runs in a sign-off |
 |---|---|---|
-| lsb | 5 to 9 min a corner | tt, ss_cold, ff_hot |
-| path63 | 2.5 to 3.5 min a sample | tt, 30 samples |
-| offset | 7.4 min for all 15 calls | tt, ss_cold, ff_hot, 5 samples each |
-| model | 7 to 11 min a sample | 3 samples at tt, ss_cold and ff_hot, and again for the line16 fault |
-| agree | 30 to 45 min a corner | tt, ss_cold, ff_hot |
-| settle | 2 to 5 min a corner | tt, ss_cold, ff_hot, and again for the start-up fault |
-| supply | 22 min | tt |
-| convert | 30 to 35 min a corner | tt, ss_cold, ff_hot |
-| ctrl_bench, ctrl_flow | under 2 min each | once, and ctrl_bench again for the XOR fault |
+| lsb | 8.5 to 9.8 min a corner | tt, ss_cold, ff_hot |
+| path63 | 3.5 to 4.4 min a sample | tt, 30 samples |
+| offset | not read in that run (7.4 min for all 15 calls in an earlier one) | tt, ss_cold, ff_hot, 5 samples each |
+| model | 6.9 to 12.5 min a sample | 3 samples at tt, ss_cold and ff_hot, and again for the line16 fault |
+| agree | 31.8 to 35.0 min a corner | tt, ss_cold, ff_hot |
+| settle | 4.0 to 4.2 min a corner | tt, ss_cold, ff_hot, and again for the start-up fault (about 2 min a corner) |
+| supply | 24.2 min | tt |
+| convert | 29.7 to 31.7 min a corner | tt, ss_cold, ff_hot |
+| ctrl_bench, ctrl_flow | not read in that run | once, and ctrl_bench again for the XOR fault |
 | stage8 (core) | under a minute | tt, with DRC, LVS and extraction of the core |
 
 `.ci/run` on a clean clone with an empty HOME took 75 minutes of wall time on 8 cores and
