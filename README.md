@@ -66,9 +66,8 @@ short, is caught by LVS.
 
 ## Results
 
-The figures below come from the CI run of a clean clone recorded further down
-(`signoff run signoff/tdc.toml`, 2026-12-23), and `signoff sim` runs of the same circuits
-read the same. In every transistor run the unit, wait, MUTEX and steer simulate from their
+The figures below come from the CI run of a clean clone of commit 0a58759 recorded further
+down (`signoff run signoff/tdc.toml`, 2026-12-23). In every transistor run the unit, wait, MUTEX and steer simulate from their
 extracted layouts, and the receivers, the reference, the bias and the logic from their
 schematics and the kit's cell netlists. The linearity and jitter rows come from the numpy
 model (`model/tdc.py`, `doc/model.rst`), whose unit delays, stage skews and MUTEX offsets
@@ -225,8 +224,10 @@ busy, one ngspice thread a run; on a quiet machine they read lower.
 470 CPU minutes, synthesis, tests and both sign-offs included, against an aim of 60
 minutes and 200 CPU minutes (`ci-time` on the pending list, `doc/ci_cost.rst`). That run's
 faults check did not run its three planted faults, because processes of an earlier,
-stopped run wrote into its fault folders; `signoff/core.toml` ended in SIGNOFF PASS, and
-every failing row of `signoff/tdc.toml` was on the pending list.
+stopped run wrote into its fault folders, so `signoff/tdc.toml` ended in SIGNOFF FAIL on
+that check; every failing row of its spec check was on the pending list, and
+`signoff/core.toml` ended in SIGNOFF PASS. A clean CI run with the planted faults has not
+finished yet.
 
 ## Layout of the repository
 
