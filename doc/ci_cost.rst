@@ -54,7 +54,8 @@ of a clean clone of 2026-12-23 (commit 0a58759, 8 cores, all busy):
      - 18
 
 The offset bench and the logic's benches were not read in that run. The benches above
-alone come to more than 550 CPU-minutes, nearly three times the 200 that a two-core machine
+alone come to more than 550 CPU-minutes, and the whole ``.ci/run`` took 564 CPU-minutes
+and 105 minutes of wall time, nearly three times the 200 that a two-core machine
 can finish within two hours.
 
 Attempts to cut it

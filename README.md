@@ -220,14 +220,14 @@ busy, one ngspice thread a run; on a quiet machine they read lower.
 | ctrl_bench, ctrl_flow | not read in that run | once, and ctrl_bench again for the XOR fault |
 | stage8 (core) | under a minute | tt, with DRC, LVS and extraction of the core |
 
-`.ci/run` on a clean clone with an empty HOME took 75 minutes of wall time on 8 cores and
-470 CPU minutes, synthesis, tests and both sign-offs included, against an aim of 60
-minutes and 200 CPU minutes (`ci-time` on the pending list, `doc/ci_cost.rst`). That run's
-faults check did not run its three planted faults, because processes of an earlier,
-stopped run wrote into its fault folders, so `signoff/tdc.toml` ended in SIGNOFF FAIL on
-that check; every failing row of its spec check was on the pending list, and
-`signoff/core.toml` ended in SIGNOFF PASS. A clean CI run with the planted faults has not
-finished yet.
+`.ci/run` on a clean clone of commit 0a58759 with an empty HOME took 105 minutes of wall
+time on 8 cores and 564 CPU minutes, synthesis, tests and both sign-offs included, against
+an aim of 60 minutes and 200 CPU minutes (`ci-time` on the pending list,
+`doc/ci_cost.rst`). `signoff/core.toml` ended in SIGNOFF PASS and `signoff/tdc.toml` in
+SIGNOFF OPEN: every failing row of its spec check is on the pending list, and its faults
+check caught all three planted faults (the line16 unit, the inverted XOR term and the
+dropped start-up kick) in 1903 s. An earlier run of the same commit read the same figures
+but its fault check was void, as processes of a stopped run had written into its folders.
 
 ## Layout of the repository
 
