@@ -13,6 +13,7 @@ RANGES = ("fine", "coarse")
 NOMINAL_LSB = {"fine": 100e-12, "coarse": 400e-12}
 FRAME = {"fine": 50e-9, "coarse": 100e-9}
 PATH_UNITS = 63
+LINE_UNITS = (32, 16, 8, 4, 2, 1)
 GROSS_ERROR = 64.0
 
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -145,9 +146,43 @@ def path_delay(record):
     return delay
 
 
+def path_lines(found, name):
+    """The line records of one range, longest line first, once every line's edge has arrived in the D track's order."""
+    by_units = {}
+    for record in found:
+        if record.word("range", RANGES) != name:
+            continue
+        units = record.integer("units")
+        if units not in LINE_UNITS:
+            raise FigureError(f"units={units} is no line of the path, on {record.where()}")
+        if units in by_units:
+            raise FigureError(f"two records for line{units} in the {name} range, on lines "
+                              f"{by_units[units].line_number} and {record.line_number}")
+        by_units[units] = record
+    missing = [f"line{units}" for units in LINE_UNITS if units not in by_units]
+    if missing:
+        raise FigureError(f"no record for {', '.join(missing)} in the {name} range")
+
+    ordered = [by_units[units] for units in LINE_UNITS]
+    for units, record in zip(LINE_UNITS, ordered):
+        if not record.level("v_end", record.supply_voltage()):
+            raise FigureError(f"the edge never left line{units} in the {name} range, on {record.where()}")
+        unit_delay(record)
+    for before, after in zip(ordered, ordered[1:]):
+        if after.number("t_enter") <= before.number("t_leave"):
+            raise FigureError(f"the edge enters line{after.value('units')} before it leaves line{before.value('units')} "
+                              f"in the {name} range, on {after.where()}")
+    return ordered
+
+
 def lsb_figures(text):
-    by_range = one_per_range(records(text, "lsb"), "lsb")
-    return {f"{name}_ps": path_delay(by_range[name]) / PATH_UNITS * 1e12 for name in RANGES}
+    """fine_ps and coarse_ps: the six line delays of each range, each from its own input edge, summed over 63 units."""
+    found = records(text, "line")
+    figures = {}
+    for name in RANGES:
+        delay = sum(record.number("t_leave") - record.number("t_enter") for record in path_lines(found, name))
+        figures[f"{name}_ps"] = delay / PATH_UNITS * 1e12
+    return figures
 
 
 def path63_figures(text):

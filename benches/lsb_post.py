@@ -1,4 +1,4 @@
-"""LSB of both ranges from the lsb bench's 63-unit path."""
+"""LSB of both ranges from the lines of the lsb bench's 63-unit path."""
 
 import sys
 

@@ -3,11 +3,13 @@ Bias kick
 
 Every unit that fires moves its starving device's drain from 0 V to the timed swing and
 back, and the drain's overlap and channel charge couple into VBN. ``make kick`` runs
-``benches/kick.sp``, which fires a 64-unit path (line32, line16, line8, line4, line2 and two
-units, the longest D track of a conversion) on the real reference and bias, with the
-converter's other 13 units idle on the same line and the wire estimate of VBN. It prints
-the largest step of VBN from its level before the edge, over the whole run, and the delays
-of the first and last units of line32.
+``benches/kick.sp`` on the lines that the lsb bench uses (``benches/lines_top.inc``): the
+D track of the longest conversion, in which each stage's A wait drives its line and each
+line drives its output unit, so 69 units fire (line32 down to line1 and six output units).
+The converter's other eight units sit idle on the same line, and the reference, bias and
+wire estimate of VBN are the real ones. The MUTEXes, steers and receivers are left out.
+The bench prints the largest step of VBN from its level before the edge, over the whole
+run, and the delays of the first and last units of line32.
 
 .. list-table::
    :header-rows: 1
@@ -19,32 +21,39 @@ of the first and last units of line32.
      - last unit of line32 (ps)
    * - tt
      - fine
-     - 2.28
-     - 102.0
-     - 97.9
+     - 2.15
+     - 97.4
+     - 97.8
    * - tt
      - coarse
-     - 3.77
-     - 199.6
-     - 199.3
+     - 3.67
+     - 199.0
+     - 198.9
    * - ss_cold
      - fine
-     - 1.63
-     - 174.8
-     - 174.7
+     - 1.53
+     - 172.6
+     - 174.5
    * - ss_cold
      - coarse
-     - 2.60
-     - 464.2
-     - 469.5
+     - 2.53
+     - 463.8
+     - 469.0
 
 The step misses the 1 mV budget at both corners. It was 0.44 mV at tt on schematic units,
 before node M of the unit was precharged with X, before the reference grew to twenty legs
 and before the leaf cells were extracted. Which of these changes raised it is not yet
-traced. The first and last units of
-line32 still agree within 4 % (the first unit's input is the bench's 500 Ω source, not a
-unit, which accounts for most of that), and the model bench takes every unit's delay from
-a run of the whole path, so the kick's share of the DNL is inside that bench's figure.
+traced. The model bench takes every unit's delay from a run of the whole path, so the
+kick's share of the DNL is inside that bench's figure.
+
+The earlier deck of this bench fired a 64-unit path (line32 to line2 and two units) with
+line32 driven straight from the bench's 500 Ω source and 13 units idle. At tt it read a
+step of 2.28 mV fine and 3.77 mV coarse, and a first unit of 102.0 ps against 97.9 ps for
+the last. With line32 now driven by a wait, close to the wait and steer that drive it in
+the converter, the first unit of line32 lies within 0.4 ps of the last at tt and within
+1.1 % at ss_cold. The step is 3 to 6 % smaller than that deck's at tt and than the figures
+recorded for it at ss_cold (1.63 and 2.60 mV), which was not traced.
+
 The figures come from runs of ``make kick`` (``signoff sim signoff/tdc.toml kick``), with
 the core's leaf cells extracted and the reference and bias from the schematic. ff_hot was
 not run. The four 30 × 30 µm MIM capacitors and the units' own gates hold VBN.

@@ -210,3 +210,66 @@ runs simulates 0.8 to 1.2 us of the converter and its logic, and the model with 
 139. What is left is fewer devices in the analog top (each unit's starving device is six
 extracted fingers among its 19 devices), which is a change of the drawn unit. The row
 stands as out of reach with its best figure: 89.5 minutes and 419 CPU-minutes.
+
+The lsb bench on its lines
+--------------------------
+
+The lsb rows read only the delay of the 63-unit path, so the lsb bench no longer runs the
+analog top. It runs ``benches/lines_top.inc``, which the kick bench shares: the D track of
+a full-scale conversion without its receivers, MUTEXes and steers. Each stage's A wait
+drives its line, the line drives the stage's output unit, and that unit drives the next
+stage's A wait, with stage0's A wait as the last load. The converter's other eight units
+sit idle on VBN and RST, and the reference and bias are the real ones with the 20 fF wire
+estimate on VBN. With the extracted leaf cells that is 1 880 kit MOSFETs (77 units, 7
+waits, the reference and the bias), against 2 686 for the analog top and the logic's input
+inverters. The LSB is the sum of the six line delays, each from its own input to its own
+output at VDD/2, over 63. A range fails unless every line's output has risen by the end of
+its transient.
+
+Both decks were run with ``signoff sim signoff/tdc.toml lsb --corner CORNER`` under
+``/usr/bin/time -v``, with the unit and wait extracted and the reference and bias from the
+schematic, on the 8-core machine with up to seven other ngspice runs. CPU is user and
+system time, and memory the largest resident set. The analog-top deck was run at tt only.
+Its figures at ss_cold and ff_hot are those of the CI run of 7d84ea3, whose cells are the
+same, where it took 6.7 to 7.9 CPU-minutes a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fine LSB (ps), analog top / lines
+     - coarse LSB (ps), analog top / lines
+     - CPU (s), analog top / lines
+     - peak memory (GB), analog top / lines
+   * - tt
+     - 98.15 / 98.20
+     - 200.59 / 200.42
+     - 419 / 167
+     - 2.17 / 1.53
+   * - ss_cold
+     - 174.4 / 174.48
+     - 469.8 / 469.17
+     - not run / 178
+     - not run / 1.53
+   * - ff_hot
+     - 65.8 / 65.66
+     - 108.1 / 107.45
+     - not run / 159
+     - not run / 1.53
+
+The two decks agree within 0.13 %, except the coarse range at ff_hot, which reads 0.6 %
+lower on the lines. The analog-top deck sent STOP 80 ns after START in the coarse range,
+so its seven P units fired about 88 ns after RST fell, while the D track fired between 9
+and 28 ns at tt. A unit runs faster the later it fires in the window, because X relaxes
+after RST's edge (see the introduction of "Delay unit: precharged, current-starved"). A
+scratch deck of two chains (a unit, line8 and a unit each) on the reference and bias, with
+the extracted unit, timed 106.27 ps a unit at 12 ns and 98.74 ps at 88 ns (coarse,
+ff_hot), 66.42 and 64.75 ps at 10 and 34 ns (fine, ff_hot), and 196.68 and 190.93 ps at 12
+and 88 ns (coarse, tt). Seven P units that much faster raise the old deck's LSB by 0.84,
+0.19 and 0.64 ps, against the 0.65, 0.14 and 0.17 ps by which the two decks differ. At
+ff_hot this accounts for most of the difference. At tt another part of about −0.5 ps
+remains, which was not traced. It is not the drive of each line's first unit by a wait,
+since the kick bench times that unit of line32 within 0.2 ps of its last unit (coarse,
+tt). In a
+conversion the two units of a stage fire at most that stage's line delay apart, so the
+late P edge was a feature of the old deck rather than of the converter.

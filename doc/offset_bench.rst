@@ -96,12 +96,13 @@ threshold of tt sample 1 by 0.08 ps and the line8 delay by 0.03 %.
 Inputs of the lsb bench
 -----------------------
 
-The lsb and path63 benches start START at 8 ns and feed 26 ns (fine) and 80 ns
-(coarse), so that START takes every D track for T_u up to 250 ps and 1000 ps. To check
-this without the new unit, the reference's resistor was lengthened from 40.75 µm to
-75 µm in a scratch copy of the cells and the lsb bench run at ss_cold. It printed a fine
-LSB of 312 ps and a coarse LSB of 937 ps with all seven A grants high in both ranges, and
-the P edge left stage0 at 45.6 ns and 108.5 ns, inside the 50 ns and 116 ns transients.
+While the lsb bench ran the analog top, it started START at 8 ns and fed 26 ns (fine)
+and 80 ns (coarse), so that START took every D track for T_u up to 250 ps and 1000 ps.
+To check this without the new unit, the reference's resistor was lengthened from 40.75 µm
+to 75 µm in a scratch copy of the cells and the lsb bench run at ss_cold. It printed
+a fine LSB of 312 ps and a coarse LSB of 937 ps with all seven A grants high in both
+ranges, and the P edge left stage0 at 45.6 ns and 108.5 ns, inside the 50 ns and 116 ns
+transients.
 
 These runs also show how long the stages' own delays are. The P track's delay less its
 seven units, which is the receiver and the seven waits and steers, is 5.5 ns at tt and

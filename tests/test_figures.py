@@ -113,86 +113,187 @@ def test_logic_level_thresholds():
         record.level("middle", 1.8)
 
 
-# LSB and path63
+# LSB from the lines
 
-def test_lsb_from_known_edges():
+FINE_LINES = [3245.0e-12, 1618.2e-12, 811.0e-12, 404.1e-12, 202.9e-12, 100.7e-12]
+COARSE_LINES = [12930e-12, 6460e-12, 3235e-12, 1614e-12, 808e-12, 405e-12]
+
+
+def line_fields(range_name, delays, first=8.7083e-9, gap=0.7731e-9, vdd=1.8):
+    """Fields of the six line records of one range, chained as the D track runs them."""
+    found, t_enter = [], first
+    for units, delay in zip(figures.LINE_UNITS, delays):
+        found.append({"range": range_name, "units": str(units), "t_enter": spice(t_enter),
+                      "t_leave": spice(t_enter + delay), "vdd": spice(vdd), "v_end": spice(vdd), "vbn": "1.0572"})
+        t_enter += delay + gap
+    return found
+
+
+def line_log(*groups):
+    return "".join("rec line " + " ".join(f"{key}={value}" for key, value in fields.items()) + "\n"
+                   for group in groups for fields in group)
+
+
+def both_ranges(fine=FINE_LINES, coarse=COARSE_LINES):
+    return line_fields("fine", fine), line_fields("coarse", coarse)
+
+
+def test_line_units_make_the_path():
+    assert sum(figures.LINE_UNITS) == figures.PATH_UNITS
+
+
+def test_lsb_from_known_lines():
     assert figures.lsb_figures((CASES / "lsb_good" / "run.log").read_text()) == {
         "fine_ps": pytest.approx(101.3, abs=1e-6), "coarse_ps": pytest.approx(404.0, abs=1e-6)}
 
 
-def test_lsb_subtracts_each_edge_own_input_time():
-    # D is 63 units plus 150 ps, P is 150 ps, and STOP comes 12.6 ns after START.
-    fine = lsb_line("fine", 10e-9, 22.6e-9, 10e-9 + 63 * 90e-12 + 150e-12, 22.6e-9 + 150e-12)
-    coarse = lsb_line("coarse", 10e-9, 60.4e-9, 10e-9 + 63 * 410e-12 + 150e-12, 60.4e-9 + 150e-12)
-    assert figures.lsb_figures(f"{coarse}\n{fine}\n") == {
-        "fine_ps": pytest.approx(90.0, abs=1e-3), "coarse_ps": pytest.approx(410.0, abs=1e-3)}
+def test_lsb_weighs_each_line_by_its_units():
+    # line32 at 90 ps a unit and the other 31 units at 110 ps: (2880 + 3410) / 63, not the mean of the lines
+    fine = [32 * 90e-12] + [units * 110e-12 for units in figures.LINE_UNITS[1:]]
+    coarse = [32 * 410e-12] + [units * 390e-12 for units in figures.LINE_UNITS[1:]]
+    found = figures.lsb_figures(line_log(*both_ranges(fine, coarse)))
+    assert found == {"fine_ps": pytest.approx(6290 / 63, abs=1e-4), "coarse_ps": pytest.approx(25210 / 63, abs=1e-4)}
+
+
+def test_lsb_leaves_out_the_time_between_lines():
+    for gap in (0.5e-9, 3.1e-9):
+        found = figures.lsb_figures(line_log(line_fields("fine", FINE_LINES, gap=gap), line_fields("coarse", COARSE_LINES)))
+        assert found == {"fine_ps": pytest.approx(101.3, abs=1e-6), "coarse_ps": pytest.approx(404.0, abs=1e-6)}
+
+
+def test_lsb_records_in_any_order():
+    fine, coarse = both_ranges()
+    assert figures.lsb_figures(line_log(coarse[::-1], fine[3:], fine[:3])) == {
+        "fine_ps": pytest.approx(101.3, abs=1e-6), "coarse_ps": pytest.approx(404.0, abs=1e-6)}
 
 
 @pytest.mark.parametrize("fine_unit, coarse_unit", [(250e-12, 1000e-12), (50e-12, 200e-12)])
-def test_lsb_at_the_bench_inputs(fine_unit, coarse_unit):
-    # the bench's inputs (26 ns fine, 80 ns coarse from START at 8 ns) at 2.5 and 0.5 times the nominal T_u,
-    # with 9 ns of stage delays on both tracks
-    fine = lsb_line("fine", 8e-9, 34e-9, 8e-9 + 70 * fine_unit + 9e-9, 34e-9 + 7 * fine_unit + 9e-9)
-    coarse = lsb_line("coarse", 8e-9, 88e-9, 8e-9 + 70 * coarse_unit + 9e-9, 88e-9 + 7 * coarse_unit + 9e-9)
-    assert figures.lsb_figures(f"{fine}\n{coarse}\n") == {
-        "fine_ps": pytest.approx(fine_unit * 1e12, rel=1e-4), "coarse_ps": pytest.approx(coarse_unit * 1e12, rel=1e-4)}
+def test_lsb_at_the_ends_of_the_bench(fine_unit, coarse_unit):
+    fine = [units * fine_unit for units in figures.LINE_UNITS]
+    coarse = [units * coarse_unit for units in figures.LINE_UNITS]
+    assert figures.lsb_figures(line_log(*both_ranges(fine, coarse))) == {
+        "fine_ps": pytest.approx(fine_unit * 1e12, rel=1e-5), "coarse_ps": pytest.approx(coarse_unit * 1e12, rel=1e-5)}
 
 
-@pytest.mark.parametrize("edges", [
-    (10e-9, 22.6e-9, 9e-9, 22.8e-9),
-    (10e-9, 22.6e-9, 16.5e-9, 22.5e-9),
-])
-def test_lsb_output_before_its_input_fails(edges):
-    with pytest.raises(FigureError, match="comes before its input edge"):
-        figures.path_delay(figures.records(lsb_line("fine", *edges), "lsb")[0])
+def test_lsb_swapped_edges_of_a_line_fail():
+    with pytest.raises(FigureError, match="leaves the line .* before it enters"):
+        figures.lsb_figures((CASES / "lsb_edges_swapped" / "run.log").read_text())
 
 
-def test_lsb_d_path_shorter_than_p_fails():
-    line = lsb_line("fine", 10e-9, 22.6e-9, 10e-9 + 100e-12, 22.6e-9 + 200e-12)
-    with pytest.raises(FigureError, match="longer than the P path"):
-        figures.path_delay(figures.records(line, "lsb")[0])
+def test_lsb_line_entered_before_the_one_ahead_left_fails():
+    fine, coarse = both_ranges()
+    fine[1]["t_enter"], fine[1]["t_leave"] = spice(11.0e-9), spice(12.6e-9)
+    with pytest.raises(FigureError, match="enters line16 before it leaves line32 in the fine range"):
+        figures.lsb_figures(line_log(fine, coarse))
 
 
-def test_lsb_stop_first_fails():
-    line = lsb_line("fine", 22.6e-9, 10e-9, 22.6e-9 + 63 * 90e-12, 10e-9 + 150e-12)
-    with pytest.raises(FigureError, match="does not follow START"):
-        figures.path_delay(figures.records(line, "lsb")[0])
+def test_lsb_missing_line_edge_fails():
+    with pytest.raises(FigureError, match="'t_leave=' is not key=value"):
+        figures.lsb_figures((CASES / "lsb_line_missing" / "run.log").read_text())
 
 
-def test_lsb_one_grant_low_fails():
-    with pytest.raises(FigureError, match="qa3 low"):
-        figures.lsb_figures((CASES / "lsb_grant_low" / "run.log").read_text())
+def test_lsb_stale_edge_of_a_line_that_never_fired_fails():
+    # the edge time repeats the line before, as a failed meas would, and the output stays low
+    fine, coarse = both_ranges()
+    coarse[5].update(t_enter=coarse[4]["t_enter"], t_leave=coarse[4]["t_leave"], v_end="0.00132")
+    with pytest.raises(FigureError, match="never left line1 in the coarse range"):
+        figures.lsb_figures(line_log(fine, coarse))
 
 
-def test_lsb_garbled_grant_fails():
-    with pytest.raises(FigureError, match="qa0=0.903"):
-        figures.lsb_figures((CASES / "lsb_grant_garbled" / "run.log").read_text())
-
-
-def test_lsb_truncated_log_fails():
-    with pytest.raises(FigureError, match="range=coarse .* has no"):
-        figures.lsb_figures((CASES / "lsb_truncated" / "run.log").read_text())
+def test_lsb_missing_line_record_fails():
+    fine, coarse = both_ranges()
+    del coarse[3]
+    with pytest.raises(FigureError, match="no record for line4 in the coarse range"):
+        figures.lsb_figures(line_log(fine, coarse))
 
 
 def test_lsb_missing_range_fails():
-    with pytest.raises(FigureError, match="no lsb record for the coarse range"):
-        figures.lsb_figures((CASES / "path63_good" / "run.log").read_text())
+    fine, _ = both_ranges()
+    with pytest.raises(FigureError, match="no record for line32, line16, line8, line4, line2, line1 in the coarse range"):
+        figures.lsb_figures(line_log(fine))
 
 
-def test_lsb_repeated_range_fails():
-    text = (CASES / "lsb_good" / "run.log").read_text()
-    fine = next(line for line in text.splitlines() if "range=fine" in line)
-    with pytest.raises(FigureError, match="two lsb records for the fine range"):
-        figures.lsb_figures(text + fine + "\n")
+def test_lsb_repeated_line_fails():
+    fine, coarse = both_ranges()
+    with pytest.raises(FigureError, match="two records for line8 in the fine range"):
+        figures.lsb_figures(line_log(fine, coarse, fine[2:3]))
 
+
+def test_lsb_garbled_level_fails():
+    with pytest.raises(FigureError, match="v_end=0.903 V is neither low nor high"):
+        figures.lsb_figures((CASES / "lsb_line_garbled" / "run.log").read_text())
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("units", "5", "units=5 is no line of the path"),
+    ("units", "2.5", "not a whole number"),
+    ("t_enter", "1.27264E-08s", "not a number"),
+    ("range", "medium", "none of fine, coarse"),
+    ("vdd", "0", "not a supply"),
+])
+def test_lsb_garbled_field_fails(field, value, message):
+    fine, coarse = both_ranges()
+    fine[1][field] = value
+    with pytest.raises(FigureError, match=message):
+        figures.lsb_figures(line_log(fine, coarse))
+
+
+def test_lsb_truncated_log_fails():
+    with pytest.raises(FigureError, match="no record for line2, line1 in the coarse range"):
+        figures.lsb_figures((CASES / "lsb_truncated" / "run.log").read_text())
+
+
+# Path delay of path63
 
 def test_path63_delay():
     assert figures.path63_figures((CASES / "path63_good" / "run.log").read_text()) == {
         "delay_ps": pytest.approx(6381.9, abs=1e-6)}
 
 
+@pytest.mark.parametrize("range_name, t_stop, unit", [("fine", 22.6e-9, 90e-12), ("coarse", 60.4e-9, 410e-12)])
+def test_path_delay_subtracts_each_edge_own_input_time(range_name, t_stop, unit):
+    # D is 63 units plus 150 ps, P is 150 ps
+    line = lsb_line(range_name, 10e-9, t_stop, 10e-9 + 63 * unit + 150e-12, t_stop + 150e-12)
+    assert figures.path_delay(figures.records(line, "lsb")[0]) == pytest.approx(63 * unit, abs=1e-15)
+
+
+@pytest.mark.parametrize("unit", [150e-12, 50e-12])
+def test_path63_at_its_bench_input(unit):
+    # START at 8 ns and a 16 ns input, with 9 ns of stage delays on both tracks
+    line = lsb_line("fine", 8e-9, 24e-9, 8e-9 + 70 * unit + 9e-9, 24e-9 + 7 * unit + 9e-9)
+    assert figures.path63_figures(line) == {"delay_ps": pytest.approx(63 * unit * 1e12, rel=1e-4)}
+
+
+@pytest.mark.parametrize("edges", [
+    (10e-9, 22.6e-9, 9e-9, 22.8e-9),
+    (10e-9, 22.6e-9, 16.5e-9, 22.5e-9),
+])
+def test_path_delay_output_before_its_input_fails(edges):
+    with pytest.raises(FigureError, match="comes before its input edge"):
+        figures.path_delay(figures.records(lsb_line("fine", *edges), "lsb")[0])
+
+
+def test_path_delay_d_path_shorter_than_p_fails():
+    line = lsb_line("fine", 10e-9, 22.6e-9, 10e-9 + 100e-12, 22.6e-9 + 200e-12)
+    with pytest.raises(FigureError, match="longer than the P path"):
+        figures.path_delay(figures.records(line, "lsb")[0])
+
+
+def test_path_delay_stop_first_fails():
+    line = lsb_line("fine", 22.6e-9, 10e-9, 22.6e-9 + 63 * 90e-12, 10e-9 + 150e-12)
+    with pytest.raises(FigureError, match="does not follow START"):
+        figures.path_delay(figures.records(line, "lsb")[0])
+
+
 def test_path63_coarse_record_fails():
+    text = (CASES / "path63_good" / "run.log").read_text()
+    coarse = lsb_line("coarse", 8e-9, 88e-9, 8e-9 + 70 * 400e-12 + 9e-9, 88e-9 + 7 * 400e-12 + 9e-9)
     with pytest.raises(FigureError, match="coarse range, which this bench does not measure"):
+        figures.path63_figures(text + coarse + "\n")
+
+
+def test_path63_without_its_record_fails():
+    with pytest.raises(FigureError, match="no lsb record for the fine range"):
         figures.path63_figures((CASES / "lsb_good" / "run.log").read_text())
 
 
@@ -200,6 +301,18 @@ def test_path63_grant_low_fails():
     line = lsb_line("fine", 10e-9, 22.6e-9, 10e-9 + 63 * 90e-12, 22.6e-9, grants=(1, 1, 1, 1, 1, 1, 0))
     with pytest.raises(FigureError, match="qa0 low"):
         figures.path63_figures(line)
+
+
+def test_path63_garbled_grant_fails():
+    line = lsb_line("fine", 10e-9, 22.6e-9, 10e-9 + 63 * 90e-12, 22.6e-9, grants=(1, 1, 1, 0.5017, 1, 1, 1))
+    with pytest.raises(FigureError, match="qa3=0.90306 V is neither low nor high"):
+        figures.path63_figures(line)
+
+
+def test_path63_truncated_record_fails():
+    line = lsb_line("fine", 10e-9, 22.6e-9, 10e-9 + 63 * 90e-12, 22.6e-9 + 150e-12)
+    with pytest.raises(FigureError, match="has no qa4"):
+        figures.path63_figures(line[:line.index(" qa4=")])
 
 
 # Unit delay of a line
@@ -508,11 +621,18 @@ def test_post_lsb_prints_figures():
     assert done.stdout.splitlines() == ["fine_ps = 101.3", "coarse_ps = 404"]
 
 
-def test_post_lsb_grant_low_prints_no_figure():
-    done = run_script("lsb_post.py", CASES / "lsb_grant_low")
+@pytest.mark.parametrize("case, message", [
+    ("lsb_line_missing", "'t_leave=' is not key=value"),
+    ("lsb_edges_swapped", "leaves the line"),
+    ("lsb_line_garbled", "neither low nor high"),
+    ("lsb_truncated", "no record for line2, line1 in the coarse range"),
+    ("path63_good", "no record for line32"),
+])
+def test_post_lsb_failing_case_prints_no_figure(case, message):
+    done = run_script("lsb_post.py", CASES / case)
     assert done.returncode == 1
     assert done.stdout == ""
-    assert "qa3 low" in done.stderr
+    assert message in done.stderr
 
 
 def test_post_reads_signoff_dir():

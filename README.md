@@ -224,6 +224,12 @@ solver and bypass settings behind these figures, and what each moves, are in
 | ctrl_bench, ctrl_flow | under a minute of OpenROAD; Icarus not read | once, and ctrl_bench again for the XOR fault |
 | stage8 (core) | under a minute | tt, with DRC, LVS and extraction of the core |
 
+Since that run the lsb bench simulates only the six lines of the path, each driven by its
+stage's A wait and loaded by its output unit and the next stage's wait, on the real
+reference and bias with the converter's other units idle (1 880 MOSFETs in place of the
+analog top's 2 658), and reads 2.7 to 3.0 CPU-minutes a corner on a busy machine ("Cost
+of a sign-off run", section "The lsb bench on its lines").
+
 `.ci/run` on a clean clone of commit 7d84ea3 with an empty HOME took 89.5 minutes of wall
 time on 8 cores and 419 CPU minutes, synthesis, tests and both sign-offs included, against
 an aim of 60 minutes and 200 CPU minutes (`ci-time` on the pending list,
