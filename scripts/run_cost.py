@@ -54,7 +54,11 @@ def read_process(pid, proc=Path("/proc")):
         if (base / "comm").read_text().strip() != "ngspice":
             return None
         started, cpu = parse_stat((base / "stat").read_text())
-        peak = parse_peak((base / "status").read_text())
+        status = (base / "status").read_text()
+        # a process that has exited but is not yet reaped has no memory lines left
+        if re.search(r"^State:\s+[ZX]", status, re.MULTILINE):
+            return None
+        peak = parse_peak(status)
         folder = os.readlink(base / "cwd")
         arguments = (base / "cmdline").read_bytes().split(b"\0")
     except (FileNotFoundError, ProcessLookupError, PermissionError):

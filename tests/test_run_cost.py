@@ -130,3 +130,27 @@ def test_missing_and_short_csv_fail(tmp_path):
     short.write_text("pid,started,folder,deck,cpu_s,peak_kb,first_seen,last_seen\n1,2,/x,run.sp,,5,6,7\n")
     with pytest.raises(CostError, match="cpu_s"):
         run_cost.read_rows(short)
+
+
+def fake_process(proc, pid, status):
+    folder = proc / str(pid)
+    folder.mkdir(parents=True)
+    (folder / "comm").write_text("ngspice\n")
+    (folder / "stat").write_text((CASES / "stat.txt").read_text())
+    (folder / "status").write_text(status)
+    (folder / "cmdline").write_bytes(b"ngspice\0-b\0run.sp\0")
+    (folder / "cwd").symlink_to(proc)
+
+
+def test_running_process_is_read(tmp_path):
+    fake_process(tmp_path, 4242, (CASES / "status.txt").read_text())
+    found = run_cost.read_process(4242, tmp_path)
+    assert (found["deck"], found["peak_kb"], found["folder"]) == ("run.sp", 2650000, str(tmp_path))
+
+
+def test_exited_process_is_skipped_and_a_live_one_without_peak_fails(tmp_path):
+    fake_process(tmp_path, 1, "Name:\tngspice\nState:\tZ (zombie)\n")
+    assert run_cost.read_process(1, tmp_path) is None
+    fake_process(tmp_path, 2, "Name:\tngspice\nState:\tR (running)\n")
+    with pytest.raises(CostError, match="VmHWM"):
+        run_cost.read_process(2, tmp_path)
