@@ -43,18 +43,6 @@ VSTA_fine STA_fine 0 PWL(
 + 221.100n {vddd}
 + 243.000n {vddd}
 + 243.100n 0
-+ 271.000n 0
-+ 271.100n {vddd}
-+ 293.000n {vddd}
-+ 293.100n 0
-+ 321.000n 0
-+ 321.100n {vddd}
-+ 343.000n {vddd}
-+ 343.100n 0
-+ 371.000n 0
-+ 371.100n {vddd}
-+ 393.000n {vddd}
-+ 393.100n 0
 + )
 VSTO_fine STO_fine 0 PWL(
 + 0 0
@@ -78,18 +66,6 @@ VSTO_fine STO_fine 0 PWL(
 + 222.350n {vddd}
 + 243.000n {vddd}
 + 243.100n 0
-+ 272.250n 0
-+ 272.350n {vddd}
-+ 293.000n {vddd}
-+ 293.100n 0
-+ 322.250n 0
-+ 322.350n {vddd}
-+ 343.000n {vddd}
-+ 343.100n 0
-+ 372.250n 0
-+ 372.350n {vddd}
-+ 393.000n {vddd}
-+ 393.100n 0
 + )
 VSTA_coarse STA_coarse 0 PWL(
 + 0 0
@@ -105,10 +81,6 @@ VSTA_coarse STA_coarse 0 PWL(
 + 233.600n {vddd}
 + 293.000n {vddd}
 + 293.100n 0
-+ 333.500n 0
-+ 333.600n {vddd}
-+ 393.000n {vddd}
-+ 393.100n 0
 + )
 VSTO_coarse STO_coarse 0 PWL(
 + 0 0
@@ -124,10 +96,6 @@ VSTO_coarse STO_coarse 0 PWL(
 + 238.600n {vddd}
 + 293.000n {vddd}
 + 293.100n 0
-+ 338.500n 0
-+ 338.600n {vddd}
-+ 393.000n {vddd}
-+ 393.100n 0
 + )
 * the unused range's sources see an open switch of 1 Gohm, so the pins see 500 ohm
 RSTAF STA_fine START {500 + range*1e9}
@@ -160,10 +128,10 @@ alter rstof = 500
 alter rstoc = 1.0000005e9
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
-tran 1n 396.0n
+tran 1n 246.0n
 let supply = v(vdd)[0]
 wrdata supply_fine.txt i(vdd) i(vddd)
-echo "rec supply range=fine t0=45.0e-9 t1=395.0e-9 frames=7"
+echo "rec supply range=fine t0=45.0e-9 t1=245.0e-9 frames=4"
 destroy all
 * coarse range, set by alter, because alterparam needs a reset that parses the netlist again
 alter @vrng[dc] = $&logic_supply
@@ -173,10 +141,10 @@ alter rstof = 1.0000005e9
 alter rstoc = 500
 * an operating point that fails voids the run here, before tran can fall back to a transient one
 op
-tran 1n 396.0n
+tran 1n 296.0n
 let supply = v(vdd)[0]
 wrdata supply_coarse.txt i(vdd) i(vddd)
-echo "rec supply range=coarse t0=95.0e-9 t1=395.0e-9 frames=3"
+echo "rec supply range=coarse t0=95.0e-9 t1=295.0e-9 frames=2"
 destroy all
 .endc
 .end

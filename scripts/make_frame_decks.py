@@ -45,9 +45,12 @@ CONVERT = {
 SWEEP = {
     "fine": [("ordinary", -2.05 + 0.5 * step, "level") for step in range(9)],
 }
+# Every supply frame converts the same input, so four fine and two coarse frames after the first
+# give the average of seven and three: at tt 368.92 against 368.88 uA fine and 258.69 against
+# 258.21 uA coarse, for a third less CPU (doc/ci_cost.rst)
 SUPPLY = {
-    "fine": [("ordinary", 1.25, "level")] * 8,
-    "coarse": [("ordinary", 5.0, "level")] * 4,
+    "fine": [("ordinary", 1.25, "level")] * 5,
+    "coarse": [("ordinary", 5.0, "level")] * 3,
 }
 
 
