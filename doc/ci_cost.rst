@@ -207,6 +207,6 @@ and 9 again for the model fault, 3 whole-converter runs each of convert and agre
 a run's cost at tolerances that keep the numerical error below what the rows measure, stay
 above that. The whole-converter benches alone take 152 CPU-minutes, as each of their six
 runs simulates 0.8 to 1.2 us of the converter and its logic, and the model with its fault
-139. What is left is fewer devices in the analog top (each unit's starving device is six
+139. What is left is fewer devices in the analog top (each unit's starving device was then six
 extracted fingers among its 19 devices), which is a change of the drawn unit. The row
 stands as out of reach with its best figure: 89.5 minutes and 419 CPU-minutes.

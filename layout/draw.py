@@ -110,7 +110,7 @@ class Strip:
     A flipped strip is drawn mirrored about the sheet's centre, and its columns and
     gates keep the order of the items."""
 
-    def __init__(self, sheet, kind, x0, width, items, flip=False, edge=None, wide=None, short=None):
+    def __init__(self, sheet, kind, x0, width, items, flip=False, edge=None, short=None):
         self.kind = kind
         self.sheet = sheet
         if flip:
@@ -142,9 +142,8 @@ class Strip:
                 self.columns.append(x + 0.14)
                 x += END
             else:
-                inner = (wide or {}).get(len(self.columns), INNER)
-                self.columns.append(x + inner / 2)
-                x += inner
+                self.columns.append(x + INNER / 2)
+                x += INNER
         self.right = x
         if flip:
             self.columns.reverse()
@@ -152,23 +151,25 @@ class Strip:
             self.nets.reverse()
 
         sheet.box("diff", x0, self.bottom, x, self.top)
+        self.ends = []
         for index, column in enumerate(self.columns):
             # a short column drops its cut on the named side
             low = 1 if short and short.get(index) == "bottom" else 0
             high = 1 if short and short.get(index) == "top" else 0
             for k in range(low, cuts - high):
                 sheet.cut("licon", column, first + k * 2 * CUT)
-            sheet.vwire("li", column, self.strap[0] + low * 2 * CUT, self.strap[1] - high * 2 * CUT, CUT)
+            self.ends.append((self.strap[0] + low * 2 * CUT, self.strap[1] - high * 2 * CUT))
+            sheet.vwire("li", column, *self.ends[-1], CUT)
         for g0, g1 in self.gates:
             sheet.box("poly", g0, self.bottom - ENDCAP, g1, self.top + ENDCAP)
 
     def to_rail(self, sheet, index):
         """Strap a terminal to its own rail's tap strip."""
-        x = self.columns[index]
+        x, (low, high) = self.columns[index], self.ends[index]
         if self.kind == "n":
-            sheet.vwire("li", x, 0.2, self.strap[1], CUT)
+            sheet.vwire("li", x, 0.2, high, CUT)
         else:
-            sheet.vwire("li", x, self.strap[0], sheet.height - 0.2, CUT)
+            sheet.vwire("li", x, low, sheet.height - 0.2, CUT)
 
     def through(self, sheet, index, other):
         """Join this terminal to the one in the same column of the other row."""
@@ -177,6 +178,7 @@ class Strip:
 
 
 def frame(sheet, well=WELL, channel=(N_TOP, P_BOTTOM)):
+    """Rails, taps, well and implants, and the npc band over the channel where one is given."""
     width, height = sheet.width, sheet.height
     sheet.box("met1", 0, 0, width, RAIL)
     sheet.box("met1", 0, height - RAIL, width, height)
@@ -187,7 +189,8 @@ def frame(sheet, well=WELL, channel=(N_TOP, P_BOTTOM)):
     sheet.box("nsdm", 0, RAIL, width, well)
     sheet.box("psdm", 0, well, width, height - 0.555)
     sheet.box("nsdm", 0, height - 0.555, width, height)
-    sheet.box("npc", 0, channel[0] + 0.1, width, channel[1] - 0.1)
+    if channel:
+        sheet.box("npc", 0, channel[0] + 0.1, width, channel[1] - 0.1)
 
     # taps under the rails
     for y0, y1 in ((0.125, 0.355), (height - 0.43, height - 0.18)):
@@ -218,9 +221,15 @@ class Pair:
     net in both rows is strapped through the channel."""
 
     def __init__(self, sheet, x0, gate, n_terms, p_terms, n_width, p_width,
-                 length=0.15, pad=0, flip=False, row=MID_ROW):
-        self.nmos = Strip(sheet, "n", x0, n_width, [n_terms[0], (gate, length), n_terms[1]], flip)
-        self.pmos = Strip(sheet, "p", x0, p_width, [p_terms[0], (gate, length), p_terms[1]], flip)
+                 length=0.15, pad=0, flip=False, row=MID_ROW, channel=None):
+        n_top, p_bottom = channel or (N_TOP, P_BOTTOM)
+        # in a narrow channel a tall source column stops one cut short, clear of the gate pad
+        n_short = {pad: "top"} if channel and n_width > 1.5 else None
+        p_short = {pad: "bottom"} if channel and p_width > 1.5 else None
+        self.nmos = Strip(sheet, "n", x0, n_width, [n_terms[0], (gate, length), n_terms[1]], flip,
+                          edge=n_top, short=n_short)
+        self.pmos = Strip(sheet, "p", x0, p_width, [p_terms[0], (gate, length), p_terms[1]], flip,
+                          edge=p_bottom, short=p_short)
         for index in range(2):
             if n_terms[index] == "VSS":
                 self.nmos.to_rail(sheet, index)
@@ -233,19 +242,21 @@ class Pair:
         self.right = max(self.nmos.right, self.pmos.right)
 
         g0, g1 = self.nmos.gates[0]
-        sheet.box("poly", g0, N_TOP, g1, P_BOTTOM)
+        sheet.box("poly", g0, n_top, g1, p_bottom)
         sheet.box("poly", min(self.pad - 0.165, g0), row - 0.135, max(self.pad + 0.165, g1), row + 0.135)
         sheet.poly_contact(self.pad, row)
 
 
 class Inverter(Pair):
-    def __init__(self, sheet, x0, gate, out, length, n_width, p_width, mirrored=False, flip=False):
+    def __init__(self, sheet, x0, gate, out, length, n_width, p_width, mirrored=False, flip=False,
+                 row=MID_ROW, channel=None):
         n_terms, p_terms = ["VSS", out], ["VDD", out]
         if mirrored:
             n_terms.reverse()
             p_terms.reverse()
         source = 1 if mirrored else 0
-        super().__init__(sheet, x0, gate, n_terms, p_terms, n_width, p_width, length, source, flip)
+        super().__init__(sheet, x0, gate, n_terms, p_terms, n_width, p_width, length, source, flip,
+                         row, channel)
         self.input = self.pad
         self.output = self.columns[1 - source]
 
@@ -258,59 +269,45 @@ def link(sheet, x0, x1, y=MID_ROW):
 # cells
 
 
-class Pair2:
-    """A chain inverter of two fingers around its output column, both gates joined in the
-    channel and contacted over the left source column."""
-
-    def __init__(self, sheet, x0, gate, out, length, n_width, p_width):
-        self.nmos = Strip(sheet, "n", x0, n_width, ["VSS", (gate, length), out, (gate, length), "VSS"])
-        self.pmos = Strip(sheet, "p", x0, p_width, ["VDD", (gate, length), out, (gate, length), "VDD"])
-        for index in (0, 2):
-            self.nmos.to_rail(sheet, index)
-            self.pmos.to_rail(sheet, index)
-        self.nmos.through(sheet, 1, self.pmos)
-        for g0, g1 in self.nmos.gates:
-            sheet.box("poly", g0, N_TOP, g1, P_BOTTOM)
-        self.input = self.nmos.columns[0]
-        sheet.box("poly", self.input, MID_ROW - 0.075, self.nmos.gates[1][1], MID_ROW + 0.075)
-        sheet.poly_contact(self.input, MID_ROW)
-        self.output = self.nmos.columns[1]
-        self.right = self.nmos.right
-
-
-WAIT_OUT = 0.86     # OUT pad, level with the steer's input tracks
+# wait row: the chain's one-finger devices need a taller row than the other row cells
+WAIT_HEIGHT = 7.00
+WAIT_WELL = 2.70
+WAIT_N = 2.31        # top of every NMOS
+WAIT_P = 2.94        # bottom of every PMOS
+WAIT_ROW = 2.60      # gate pads and jumpers
+WAIT_OUT = 0.86      # OUT pad, level with the steer's input tracks
 
 
 def draw_wait():
     """The MT branch at the left edge, drawn right to left, then the ten-stage chain to
-    OUT at the right edge. Every chain stage is two fingers, so the 3.36/1.68 um devices
-    fit the row."""
+    OUT at the right edge. Every device is one finger."""
     short, long = 0.15, 0.3
     gap = 0.27
     chain = [("IN", "W1", short)] + [(f"W{k}", f"W{k + 1}", long) for k in range(1, 9)]
-    width = EDGE + 2 * (0.72 + gap) + sum(0.85 + 2 * length + gap for _, _, length in chain) + 0.72 + EDGE
-    sheet = Sheet("tdc_wait", sites(width))
-    frame(sheet)
+    width = EDGE + 2 * (0.72 + gap) + sum(2 * END + length + gap for _, _, length in chain) + 0.72 + EDGE
+    sheet = Sheet("tdc_wait", sites(width), WAIT_HEIGHT)
+    frame(sheet, WAIT_WELL, (WAIT_N, WAIT_P))
+    row = {"row": WAIT_ROW, "channel": (WAIT_N, WAIT_P)}
 
     # MT branch, its input pad next to the first stage's
     x = EDGE
-    driver = Inverter(sheet, x, "T1", "MT", short, 0.84, 1.68, mirrored=True)
+    driver = Inverter(sheet, x, "T1", "MT", short, 0.84, 1.68, mirrored=True, **row)
     x = driver.right + gap
-    tap = Inverter(sheet, x, "IN", "T1", short, 0.42, 0.84, mirrored=True)
-    link(sheet, tap.output, driver.input)
+    tap = Inverter(sheet, x, "IN", "T1", short, 0.42, 0.84, mirrored=True, **row)
+    link(sheet, tap.output, driver.input, WAIT_ROW)
     previous = tap.input
     x = tap.right + gap
 
     # delay chain
     for gate, out, length in chain:
-        stage = Pair2(sheet, x, gate, out, length, 0.84, 1.68)
-        link(sheet, previous, stage.input)
+        stage = Inverter(sheet, x, gate, out, length, 1.68, 3.36, **row)
+        link(sheet, previous, stage.input, WAIT_ROW)
         previous, x = stage.output, stage.right + gap
-    stage = Inverter(sheet, x, "W9", "OUT", short, 0.84, 1.68)
-    link(sheet, previous, stage.input)
+    stage = Inverter(sheet, x, "W9", "OUT", short, 0.84, 1.68, **row)
+    link(sheet, previous, stage.input, WAIT_ROW)
 
-    sheet.pin("IN", tap.input, MID_ROW)
-    sheet.pin("MT", driver.output, MID_ROW)
+    sheet.pin("IN", tap.input, WAIT_ROW)
+    sheet.pin("MT", driver.output, WAIT_ROW)
     sheet.vwire("li", stage.output, WAIT_OUT - 0.085, stage.nmos.strap[0] + 0.1, CUT)
     sheet.pin("OUT", stage.output, WAIT_OUT)
     return sheet
@@ -333,7 +330,7 @@ def draw_steer():
     """Two transmission-gate pairs and their hold-down devices. The right half is the
     mirror image of the left with A and B exchanged and D and P exchanged."""
     natural = 8.80
-    sheet = Sheet("tdc_steer", sites(natural))
+    sheet = Sheet("tdc_steer", sites(natural), WAIT_HEIGHT)
     frame(sheet)
     shift = (sheet.width - natural) / 2
     axis = sheet.width / 2
@@ -528,7 +525,7 @@ def draw_mutex():
 
 
 def poly_cut(sheet, x, y, narrow=False):
-    """A poly contact with its own npc, for contacts outside the channel's npc band."""
+    """A poly contact with its own npc, for contacts outside any npc band."""
     sheet.poly_contact(x, y, narrow)
     sheet.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
 
@@ -553,177 +550,164 @@ def mcon_pad(sheet, x, y):
     sheet.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
 
-# unit row: the starving fingers in a band of their own under the timed stack
+# unit row: every device one finger, the wide ones turned so that their width runs
+# along the row
 UNIT_HEIGHT = 6.02
-UNIT_WELL = 3.78
-UNIT_BAND = 1.63      # top of the starving fingers
-UNIT_STACK = 3.25     # top of the stack and the sense NMOS
-UNIT_P = 4.32         # bottom of every PMOS
-UNIT_WIDTH = 13 * SITE
-UNIT_IN = 4.00        # IN line, IN contacts and the OUT pad
-UNIT_VBN = 1.905      # met2 VBN track
-UNIT_RST = 2.40       # met2 RST track
-UNIT_RSTB = 5.155     # RSTB poly bar contact and its met1 line
-UNIT_X = 3.55         # X and M jumpers across the channel
+UNIT_WIDTH = 15 * SITE
+# The M row between the switch and enable gates is drawn far taller than its contact
+# needs. Its junction stands in for the wiring that the fingered unit had on X and M, and
+# holds the fine LSB where the reference's twenty legs put it.
+UNIT_M = 1.04
+UNIT_X = 1.89 + UNIT_M + 0.15     # bottom of the X row, the top of the stack 0.285 above
+UNIT_WELL = UNIT_X + 0.63
+UNIT_P = UNIT_X + 0.89            # bottom of every PMOS
+UNIT_LINE = 3.20      # IN and OUT pads, and the line between units
+UNIT_VBN = 1.165      # met2 VBN track, level with the starving gate
+UNIT_RST = 2.70       # met2 RST track
+UNIT_RSTB = 5.25      # RSTB met1 line
+UNIT_STACK = 1.155    # left edge of the timed stack
+UNIT_SENSE = 3.72     # left edge of the sense inverter
+UNIT_RESET = 5.99     # left edge of the reset inverter
+
+
+def cuts(sheet, x0, x1, y):
+    """Diffusion contacts on y, centred from x0 to x1, under one li1 strap."""
+    count = max(1, int((x1 - x0) / (2 * CUT) + 1e-6) + 1)
+    step = math.floor((x1 - x0) / max(count - 1, 1) / GRID + 1e-6) * GRID
+    for k in range(count):
+        sheet.cut("licon", snap(x0 + k * step), y)
+    sheet.hwire("li", x0 - 0.165, x1 + 0.165, y, CUT)
 
 
 def draw_unit(dummy=False):
-    """Precharged unit. The timed stack S-IN-M-RSTB-X is drawn as two mirrored fingers
-    around one X column, its precharge fingers straight above X, the sense inverter
-    beside it and the reset inverter at the right edge. The six starving fingers lie
-    under the stack, so IN, X and M stay within about two microns."""
+    """Precharged unit, one finger for each device. The starving device runs under the
+    whole cell with its gate along the row, and the timed stack S-IN-M-RSTB-X rises out of
+    its drain as one diffusion, so S has no wiring and M one contact. X sits at the top
+    of the stack, under its precharge device and beside the sense inverter."""
     sheet = Sheet("tdc_unit_dummy" if dummy else "tdc_unit", UNIT_WIDTH, UNIT_HEIGHT)
-    frame(sheet, UNIT_WELL, (UNIT_STACK, UNIT_P))
-    band_x = EDGE
-    stack_x = band_x + 0.78
-    sense_x = stack_x + 2.01 + 0.27
-    reset_x = sense_x + 1.15 + 0.27
+    frame(sheet, UNIT_WELL, channel=None)
+    left, right = UNIT_STACK, UNIT_STACK + 2.0
+    sense, reset, p, xrow = UNIT_SENSE, UNIT_RESET, UNIT_P, UNIT_X
+    m_charge = (1.20, 1.62)
+    x_charge = (2.315, 3.155)
+    drain = sense + 0.855
 
-    def net(name, kind):
-        # a dummy keeps every diffusion on its rail
-        if not dummy:
-            return name
-        return "VSS" if kind == "n" else "VDD"
+    # NMOS: starving device with the stack on its drain, sense and reset devices
+    sheet.box("diff", 0.30, 0.63, 6.30, 1.665)
+    sheet.box("diff", left, 1.415, right, xrow + 0.285)
+    sheet.box("diff", sense, 1.935, sense + 1.0, 2.655)
+    reset_n = Strip(sheet, "n", reset, 0.42, ["VSS", ("RST", 0.15), "RSTB"], edge=2.355)
 
-    def strip(kind, x0, width, items, edge, **options):
-        items = [net(item, kind) if isinstance(item, str) else item for item in items]
-        return Strip(sheet, kind, x0, width, items, edge=edge, **options)
+    # PMOS: M precharge pair, X precharge, sense and reset devices
+    sheet.box("diff", m_charge[0], p, m_charge[1], p + 1.15)
+    sheet.box("diff", x_charge[0], p, x_charge[1], p + 0.72)
+    sheet.box("diff", sense, p, sense + 2.0, p + 0.72)
+    reset_p = Strip(sheet, "p", reset, 0.42, ["VDD", ("RST", 0.15), "RSTB"], edge=p)
 
-    # devices
-    band = strip("n", band_x, 1.0, [
-        "VSS", ("VBN", 0.5), "S", ("VBN", 0.5), "VSS", ("VBN", 0.5), "S",
-        ("VBN", 0.5), "VSS", ("VBN", 0.5), "S", ("VBN", 0.5), "VSS"], UNIT_BAND, wide={2: 0.44})
-    timed = strip("n", stack_x, 1.0, [
-        "S", ("IN", 0.15), "M", ("RSTB", 0.15), "X", ("RSTB", 0.15), "M", ("IN", 0.15), "S"],
-        UNIT_STACK, short={2: "bottom"})
-    upper = strip("p", stack_x - 0.43, 0.42, [
-        "M", ("RSTB", 0.15), "K", ("IN", 0.15), "VDD", ("RSTB", 0.15), "X", ("RSTB", 0.15), "VDD"],
-        UNIT_P)
-    sense_n = strip("n", sense_x, 1.0, ["VSS", ("X", 0.15), "OUT"], UNIT_STACK, short={0: "top"})
-    sense_p = strip("p", sense_x, 1.0, ["VDD", ("X", 0.15), "OUT", ("X", 0.15), "VDD"], UNIT_P)
-    reset_n = strip("n", reset_x, 0.42, ["RSTB", ("RST", 0.15), "VSS"], UNIT_STACK)
-    reset_p = strip("p", reset_x, 0.42, ["RSTB", ("RST", 0.15), "VDD"], UNIT_P)
-    strips = (band, timed, upper, sense_n, sense_p, reset_n, reset_p)
-    for y in (UNIT_VBN, UNIT_RST):
-        sheet.hwire("met2", 0, sheet.width, y, 0.26)
-    v = band.columns
-    c = timed.columns
-    g = timed.gates
+    # gates along the row, each contacted at its end
+    sheet.box("poly", 0.30 - ENDCAP, 0.915, 6.775, 1.415)
+    sheet.box("poly", 0.17, 1.74, right + ENDCAP, 1.89)
+    sheet.box("poly", 0.715, xrow - 0.15, right + ENDCAP, xrow)
+    sheet.box("poly", 0.715, p + 0.285, x_charge[1] + ENDCAP, p + 0.435)
+    sheet.box("poly", 0.17, p + 0.715, m_charge[1] + ENDCAP, p + 0.865)
+    g0, g1 = reset_n.gates[0]
+    sheet.box("poly", g0, reset_n.bottom - ENDCAP, g1, 2.835 if dummy else reset_p.top + ENDCAP)
 
-    # rails; the sense NMOS reaches VSS through a band column
-    for item in strips:
-        for index in range(len(item.columns)):
-            if item is sense_n:
-                continue
-            if item.nets[index] == ("VSS" if item.kind == "n" else "VDD"):
-                item.to_rail(sheet, index)
+    # X poly: both sense gates joined beside the stack, contacted over the top of the stack
+    sheet.box("poly", 3.495, 2.22, sense + 1.0 + ENDCAP, 2.37)
+    # the dummy joins the sense PMOS gate to the precharge gates, all on VDD
+    start = x_charge[1] + ENDCAP if dummy else 3.495
+    sheet.box("poly", start, p + 0.285, sense + 2.0 + ENDCAP, p + 0.435)
+    sheet.box("poly", 3.495, 2.22, 3.645, xrow + 0.645 if dummy else p + 0.435)
+    sheet.box("poly", 2.735, xrow + 0.495, 3.645, xrow + 0.645)
 
-    # starving fingers, joined above the band with one contact
-    for g0, g1 in band.gates:
-        sheet.box("poly", g0, UNIT_BAND, g1, 1.91)
-    sheet.box("poly", band.gates[0][0], 1.76, band.gates[-1][1], 1.91)
+    # poly contacts, the close pairs at the left edge under one npc each
+    for x, y in ((0.335, 1.94), (0.88, xrow - 0.075), (0.88, p + 0.36), (0.335, p + 0.79)):
+        sheet.poly_contact(x, y)
+    sheet.box("npc", 0.15, 1.755, 1.065, xrow + 0.11)
+    sheet.box("npc", 0.15, p + 0.175, 1.065, p + 0.975)
+    contacts = [(2.9, xrow + 0.57), (6.135, UNIT_RST), (6.61, UNIT_VBN)]
+    if dummy:
+        sheet.box("poly", g0, reset_p.top, g1, p + 0.74)
+        contacts.append((6.35, p + 0.74))
+    for x, y in contacts:
+        poly_cut(sheet, x, y)
 
-    ground = sense_n.columns[0]
-    sheet.vwire("li", ground, 1.765, sense_n.strap[0] + 0.1, CUT)
-    sheet.hwire("li", ground - 0.085, v[4] + 0.085, 1.85, CUT)
-    sheet.vwire("li", v[4], band.strap[1] - 0.1, 1.935, CUT)
-    x = (band.gates[0][0] + band.gates[0][1]) / 2
+    # diffusion contacts
+    cuts(sheet, 0.445, 6.155, 0.77)
+    sheet.box("li", 0.25, 0.2, 6.34, 0.855)
+    cuts(sheet, 1.83, right - 0.145, xrow + 0.14)
+    middle = 1.89 + UNIT_M / 2
+    sheet.cut("licon", 1.41, middle)
+    cuts(sheet, sense + 0.145, drain, 2.075)
+    cuts(sheet, sense + 0.145, drain, 2.51)
+    cuts(sheet, sense + 0.145, sense + 1.855, p + 0.145)
+    cuts(sheet, sense + 0.145, sense + 1.855, p + 0.575)
+    cuts(sheet, x_charge[0] + 0.145, x_charge[1] - 0.145, p + 0.145)
+    cuts(sheet, x_charge[0] + 0.145, x_charge[1] - 0.145, p + 0.575)
+    sheet.cut("licon", 1.41, p + 0.145)
+    sheet.cut("licon", 1.41, p + 1.005)
+
+    # sources to the rails
+    top = sheet.height - 0.42
+    for x in (sense + 0.145, drain):
+        sheet.vwire("li", x, 0.8, 2.1, CUT)
+    reset_n.to_rail(sheet, 0)
+    reset_p.to_rail(sheet, 0)
+    sheet.vwire("li", 1.41, p + 0.84, top, CUT)
+    for x in (2.78, sense + 0.475, sense + 1.525):
+        sheet.vwire("li", x, p + 0.49, top, CUT)
 
     if dummy:
-        # every gate on VSS: the band through its own contact, the rest through one
-        # poly bar in the channel
-        poly_cut(sheet, x, UNIT_VBN)
-        sheet.hwire("li", v[0] - 0.085, x, UNIT_VBN, CUT)
-        sheet.vwire("li", v[0], band.strap[1] - 0.1, UNIT_VBN, CUT)
-        output = sense_n.columns[1]
-        sheet.vwire("li", output, 1.765, sense_n.strap[0] + 0.1, CUT)
-        sheet.hwire("li", ground - 0.085, output + 0.085, 1.85, CUT)
-        # NMOS gates on VSS and PMOS gates on VDD, so every dummy device is shorted
-        lower_gates = [gate for item in (timed, sense_n, reset_n) for gate in item.gates]
-        upper_gates = [gate for item in (upper, sense_p, reset_p) for gate in item.gates]
-        for g0, g1 in lower_gates:
-            sheet.box("poly", g0, UNIT_STACK, g1, 3.54)
-        sheet.box("poly", 0.5, 3.39, lower_gates[-1][1], 3.54)
-        poly_cut(sheet, 0.5, 3.525)
-        sheet.hwire("li", 0.5, c[0] + 0.085, 3.525, CUT)
-        sheet.vwire("li", c[0], timed.strap[1] - 0.1, 3.61, CUT)
-        for g0, g1 in upper_gates:
-            sheet.box("poly", g0, 3.96, g1, UNIT_P)
-        sheet.box("poly", upper_gates[0][0], 3.865, upper_gates[-1][1], 4.19)
-        poly_cut(sheet, c[3], 4.0)
-        sheet.vwire("li", c[3], 3.835, upper.strap[0] + 0.1, CUT)
+        # NMOS terminals and gates on VSS, PMOS ones on VDD
+        for x in (1.5, 2.9):
+            sheet.cut("licon", x, 1.575)
+        sheet.hwire("li", 1.335, 3.065, 1.575, CUT)
+        lower = ((1.5, 0.8, 1.6), (1.41, 1.5, middle + 0.165), (3.0, 1.5, xrow + 0.18),
+                 (0.335, 0.8, 2.1), (0.88, 0.8, xrow + 0.08), (2.9, xrow + 0.08, xrow + 0.68),
+                 (sense + 0.5, 2.0, 2.6), (6.61, 0.3, 2.3), (6.135, 2.3, 2.85))
+        for x, y0, y1 in lower:
+            sheet.vwire("li", x, y0, y1, CUT)
+        sheet.cut("licon", 1.41, p + 0.575)
+        sheet.vwire("li", 1.41, p - 0.02, p + 0.9, CUT)
+        for x in (x_charge[0] + 0.145, sense + 0.145):
+            sheet.vwire("li", x, p + 0.06, p + 0.66, CUT)
+        for x, y0 in ((0.88, p + 0.2), (0.335, p + 0.7), (reset_p.columns[1], p)):
+            sheet.vwire("li", x, y0, top, CUT)
+        sheet.box("li", reset_p.columns[0] - 0.085, p + 0.575, reset_p.columns[1] + 0.085, p + 0.905)
+        for y in (UNIT_VBN, UNIT_RST):
+            sheet.hwire("met2", 0, sheet.width, y, 0.26)
         return sheet
 
-    poly_cut(sheet, x, UNIT_VBN)
-    mcon_pad(sheet, x, UNIT_VBN)
-    sheet.via(x, UNIT_VBN)
-    sheet.label("VBN", x, UNIT_VBN)
+    # IN: the switch gate and the M precharge gate, one li1 run up the left edge
+    sheet.vwire("li", 0.335, 1.775, p + 0.955, CUT)
+    sheet.pin("IN", 0.335, UNIT_LINE)
 
-    # S: the two outer stack columns drop straight onto two band columns
-    for index in (0, 4):
-        sheet.vwire("li", c[index], band.strap[1] - 0.1, timed.strap[0] + 0.1, CUT)
-    for index in (1, 3, 5):
-        sheet.cut("mcon", v[index], 1.13)
-    sheet.hwire("met1", v[1] - 0.145, v[5] + 0.145, 1.13, 0.23)
+    # RSTB: the enable and precharge gates, then along the top to the reset inverter
+    sheet.vwire("li", 0.88, 2.08, UNIT_RSTB + 0.085, CUT)
+    reset_n.through(sheet, 1, reset_p)
+    output = reset_n.columns[1]
+    sheet.vwire("li", output, reset_n.strap[0], UNIT_RSTB + 0.085, CUT)
+    for x in (0.88, output):
+        sheet.cut("mcon", x, UNIT_RSTB)
+    sheet.hwire("met1", 0.88 - 0.145, output + 0.145, UNIT_RSTB, 0.23)
 
-    # M: the two switch drains joined under the stack, the M precharge drain across the channel
-    for index in (1, 3):
-        sheet.vwire("li", c[index], 1.96, timed.strap[0] + 0.1, CUT)
-    sheet.hwire("li", c[1] - 0.085, c[3] + 0.085, 2.045, CUT)
-    sheet.vwire("li", upper.columns[0], UNIT_X - 0.085, upper.strap[0] + 0.1, CUT)
-    sheet.hwire("li", upper.columns[0] - 0.085, c[1] + 0.085, UNIT_X, CUT)
-    sheet.vwire("li", c[1], timed.strap[1] - 0.1, UNIT_X, CUT)
+    # M: one contact on the stack, straight up to its precharge
+    sheet.vwire("li", 1.41, middle - 0.165, p + 0.31, CUT)
 
-    # X: straight up to the precharge column, across to the sense gate
-    sheet.vwire("li", c[2], timed.strap[1] - 0.1, upper.strap[0] + 0.1, CUT)
-    sense_gate = sense_n.gates[0]
-    sheet.box("poly", sense_gate[0], UNIT_STACK, sense_gate[1], UNIT_P)
-    sheet.box("poly", sense_gate[0], 3.415, sense_p.gates[1][1], 3.565)
-    sheet.box("poly", sense_p.gates[1][0], 3.415, sense_p.gates[1][1], UNIT_P)
-    sheet.poly_contact(sense_n.columns[0], UNIT_X)
-    sheet.hwire("li", c[2] - 0.085, sense_n.columns[0], UNIT_X, CUT)
+    # X: up from the stack through the sense gates' contact to its precharge
+    sheet.vwire("li", 2.9, xrow + 0.08, p + 0.23, CUT)
 
-    # RSTB: enable and precharge fingers share their poly, joined with the M precharge gate
-    # above the PMOS
-    for g0, g1 in (g[1], g[2]):
-        sheet.box("poly", g0, UNIT_STACK, g1, UNIT_P)
-    for g0, g1 in (upper.gates[0], upper.gates[2], upper.gates[3]):
-        sheet.box("poly", g0, upper.top, g1, 5.23)
-    sheet.box("poly", upper.gates[0][0], 5.08, upper.gates[3][1], 5.23)
-    poly_cut(sheet, c[2], UNIT_RSTB)
-    sheet.cut("mcon", c[2], UNIT_RSTB)
-    out = reset_n.columns[0]
-    reset_n.through(sheet, 0, reset_p)
-    sheet.vwire("li", out, reset_p.strap[0], UNIT_RSTB + 0.165, CUT)
-    sheet.cut("mcon", out, UNIT_RSTB)
-    sheet.hwire("met1", c[2] - 0.145, out + 0.145, UNIT_RSTB, 0.23)
+    # OUT: the two sense drains joined beside the sense gate
+    sheet.vwire("li", drain, 2.45, p + 0.23, CUT)
+    sheet.pin("OUT", drain, UNIT_LINE)
 
-    # RST contacted under the reset NMOS
-    g0, g1 = reset_n.gates[0]
-    sheet.box("poly", g0, UNIT_STACK, g1, UNIT_P)
-    x = g1 - 0.225
-    sheet.box("poly", g0, UNIT_RST, g1, reset_n.bottom)
-    poly_cut(sheet, x, UNIT_RST)
-    mcon_pad(sheet, x, UNIT_RST)
-    sheet.via(x, UNIT_RST)
-    sheet.label("RST", x, UNIT_RST)
-
-    # IN: the first switch finger and the M precharge share their poly
-    contacts = []
-    for g0, g1 in (g[0], g[3]):
-        sheet.box("poly", g0, UNIT_STACK, g1, UNIT_IN)
-        x = (g0 + g1) / 2
-        sheet.poly_contact(x, UNIT_IN, narrow=True)
-        sheet.cut("mcon", x, UNIT_IN)
-        contacts.append(x)
-    sheet.box("poly", g[0][0], UNIT_IN, g[0][1], UNIT_P)
-    sheet.hwire("met1", 0.25, contacts[1] + 0.145, UNIT_IN, 0.23)
-    sheet.label("IN", 0.45, UNIT_IN)
-
-    # OUT
-    output = sense_n.columns[1]
-    sense_n.through(sheet, 1, sense_p)
-    sheet.pin("OUT", output, UNIT_IN)
+    # VBN and RST on met2 across the cell, so abutting units join them
+    for net, (x, y) in (("VBN", (6.61, UNIT_VBN)), ("RST", (6.135, UNIT_RST))):
+        mcon_pad(sheet, x, y)
+        sheet.via(x, y)
+        sheet.label(net, x, y)
+        sheet.hwire("met2", 0, sheet.width, y, 0.26)
     return sheet
 
 
@@ -785,7 +769,7 @@ def draw_stage8():
     wait, mutex, steer = draw_wait(), draw_mutex(), draw_steer()
     top = Sheet("tdc_stage8", 0)
     step = unit.width
-    row = (0.0, UNIT_HEIGHT, 2 * UNIT_HEIGHT, 2 * UNIT_HEIGHT + HEIGHT)
+    row = (0.0, UNIT_HEIGHT, 2 * UNIT_HEIGHT, 2 * UNIT_HEIGHT + WAIT_HEIGHT)
 
     # unit rows: slot k spans [k * step, (k + 1) * step]; U1 to U4 mirrored so the line
     # runs leftwards, the upper row flipped so the two rows share VDD
@@ -795,8 +779,10 @@ def draw_stage8():
     for slot in range(-5, 2):
         for y, names, flip in ((row[0], lower, False), (row[1], upper, True)):
             name = names.get(slot)
-            placed = Placed(top, unit if name else dummy, slot * step, y,
-                            mirror=name in ("U1", "U2", "U3", "U4"), flip=flip)
+            # the upper left dummy is mirrored too, because the reset inverters of two
+            # cells that meet right side to right side sit too close
+            mirror = name in ("U1", "U2", "U3", "U4") or (flip and slot == -5)
+            placed = Placed(top, unit if name else dummy, slot * step, y, mirror=mirror, flip=flip)
             if name:
                 units[name] = placed
 
@@ -812,7 +798,8 @@ def draw_stage8():
     top.box("tap", low, row[2] - 0.355, high, row[2] + 0.355)
     top.box("li", low - EDGE, row[2] - 0.405, high + EDGE, row[2] + 0.405)
 
-    # the line: each OUT to the next IN on met1, and U4 down to U5 on met2
+    # the line: each OUT to the next IN on met1, and U4 down to U5 on met3 over both
+    # rows' met2 tracks
     chain = ["U1", "U2", "U3", "U4", "U5", "U6", "U7", "U8", "U9"]
     for before, after in zip(chain, chain[1:]):
         x0, y0 = units[before].pin("OUT")
@@ -820,18 +807,18 @@ def draw_stage8():
         if y0 == y1:
             wire(top, "met1", [(x0, y0), (x1, y1)], 0.23)
         else:
-            top.via(x0, y0, met2="v")
-            top.via(x0, y1, met2="v")
-            wire(top, "met2", [(x0, y0), (x0, y1)], 0.26)
+            stack(top, x0, y0, "met3")
+            stack(top, x1, y1, "met3")
+            wire(top, "met3", [(x0, y0), (x0, y1), (x1, y1)], 0.3)
 
     # steer outputs to the first unit of each track, on met3 over the unit row's tracks
     for net, first, side in (("D", "U1", -1), ("P", "UP", 1)):
         x = side * 2.0
         _, y0 = steering.pin(net)
-        _, y1 = units[first].pin("IN")
+        x1, y1 = units[first].pin("IN")
         stack(top, x, y0, "met3")
-        stack(top, x, y1, "met3")
-        wire(top, "met3", [(x, y0), (x, y1)], 0.3)
+        stack(top, x1, y1, "met3")
+        wire(top, "met3", [(x, y0), (x, y1), (x1, y1)], 0.3)
 
     # waits to the steer on met1, level with the steer's input tracks
     for net, placed in (("A", wait_a), ("B", wait_b)):
@@ -845,11 +832,13 @@ def draw_stage8():
         x1, y1 = latch.pin(net)
         stack(top, x0, y0, "met4")
         stack(top, x1, y1, "met4")
-        wire(top, "met4", [(x0, y0), (x0, 21.9), (x1, 21.9), (x1, y1)], 0.3)
+        wire(top, "met4", [(x0, y0), (x0, row[3] + 4.42), (x1, row[3] + 4.42), (x1, y1)], 0.3)
 
     # grants: down on met3, across on met4, down on met3 onto the steer's risers
-    risers = {"GA": (-2.1, 14.84), "GAB": (-3.43, 15.14), "GB": steering.pin("GB"), "GBB": (3.0, 14.84)}
-    for net, level in (("GA", 19.1), ("GAB", 18.3), ("GB", 19.1), ("GBB", 18.3)):
+    risers = {"GA": (-2.1, row[2] + 2.8), "GAB": (-3.43, row[2] + 3.1), "GB": steering.pin("GB"),
+              "GBB": (3.0, row[2] + 2.8)}
+    levels = {"GA": row[3] + 1.62, "GAB": row[3] + 0.82, "GB": row[3] + 1.62, "GBB": row[3] + 0.82}
+    for net, level in levels.items():
         x0, y0 = latch.pin(net)
         x1, y1 = risers[net]
         stack(top, x0, y0, "met3")
@@ -872,8 +861,8 @@ def draw_stage8():
     x0, y0 = latch.at(bend[0], 2.5)
     stack(top, x0, y0, "met3")
     x = 3.86
-    wire(top, "met3", [(x0, y0), (x0, 19.7), (x, 19.7), (x, row[0] + UNIT_RST)], 0.3)
-    stack(top, x, 14.84, "met3")
+    wire(top, "met3", [(x0, y0), (x0, row[3] + 2.22), (x, row[3] + 2.22), (x, row[0] + UNIT_RST)], 0.3)
+    stack(top, x, row[2] + 2.8, "met3")
     for y in (row[0] + UNIT_RST, row[2] - UNIT_RST):
         land(top, x, y, "met3")
 

@@ -54,13 +54,15 @@ behind it).
 
 The eight-unit stage `tdc_stage8` is drawn by `layout/draw.py` (gdstk) from four leaf
 cells, the unit, the wait, the MUTEX and the steer, and every one of those cells in the
-converter simulates from its extracted layout. The two waits and the steer share one row
-under the MUTEX, B's wait the mirror image of A's about the MUTEX's axis, and the ten units
-of the two tracks fill two rows below with a dummy unit at each end
-(`doc/layout.rst`). `signoff run signoff/core.toml` passes: zero DRC errors in KLayout's
-deck and Magic's full rules, an LVS match in netgen, and a fine LSB of 100.2 ps on the
-extracted stage at tt (row 90 to 110 ps). Its planted fault, a sense PMOS drawn one finger
-short, is caught by LVS.
+converter simulates from its extracted layout. Every device is drawn as one finger, so the
+extracted unit has its schematic's 10 devices and the wait its 24. The two waits and the
+steer share one row under the MUTEX, B's wait the mirror image of A's about the MUTEX's
+axis, and the ten units of the two tracks fill two rows below with a dummy unit at each
+end (`doc/layout.rst`). `signoff run signoff/core.toml` passes: zero DRC errors in
+KLayout's deck and Magic's full rules, an LVS match in netgen, and a fine LSB of 101.1 ps
+on the extracted stage at tt (row 90 to 110 ps). Its planted fault, the unit's sense NMOS
+left out of the drawing, is caught by LVS. The picture below predates the one-finger
+cells.
 
 ![the drawn tdc_stage8](doc/stage8.png)
 
