@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tdc.toml
 
-.PHONY: all decks check-decks layout test pytest signoff sim timing kick crossings datasheet clean
+.PHONY: all decks check-decks layout layout-png test pytest signoff sim timing kick crossings datasheet clean
 
 all: ctrl check-decks layout
 
@@ -24,6 +24,12 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/draw.py
 	$(PYTHON) layout/draw.py $* --out build/gds
+
+# the picture of the stage in the docs, outside CI; needs a Python with the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout-png: build/gds/tdc_stage8.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< doc/stage8.png
 
 # tests and sign-off, as CI runs them
 test: all pytest signoff

@@ -14,9 +14,10 @@ simulates the cell. The unit counts most, as the converter holds 77 of them.
 
 .. image:: stage8.png
 
-The picture was taken in KLayout, with the kit's layer colours, of the stage as it was
-drawn before the leaf cells went to one finger for each device. No script in the
-project makes it, so it still shows the fingered cells and the 5.44 µm wait row.
+The picture is drawn by ``make layout-png`` (``scripts/layout_png.py``), which opens
+``build/gds/tdc_stage8.gds`` in KLayout's Python module with the kit's layer colours and
+writes ``doc/stage8.png``. CI does not run it, and the picture is redrawn by hand after
+every change to the drawing.
 
 Floorplan
 ---------
@@ -169,8 +170,16 @@ The M row is drawn 1.04 µm tall, far taller than its one contact needs. The fir
 drawing, with a 0.28 µm M row, read 91.8 ps on the stage, and the faster unit put the
 converter's fine LSB at 89.1 ps, under its 90 ps row. A taller M row adds drain junction
 to M, which slows the unit as the lost wiring did, and 1.04 µm brings the converter's fine
-LSB back to the fingered unit's figure (see below). M then carries 2.08 µm² of drain,
-against the 1.16 µm² that the schematic's junction areas give it.
+LSB back to the fingered unit's figure (see below). M then carries 2.08 µm² of drain
+junction from the enable and switch devices.
+
+The schematic's ``as``, ``ad``, ``ps`` and ``pd`` on every device of ``tdc_unit`` are those
+that Magic extracts from the drawn unit, so a schematic run sees the drawn junctions. On
+the schematic stage without wiring (``signoff sim signoff/core.toml stage8 --corner tt
+--schematic``) the drawn areas read 87.6 ps, where the former ones, 1.16 µm² on M, read
+83.9 ps. The extracted stage does not use these areas and reads 101.1 ps either way. The
+wait, MUTEX and steer schematics keep their own areas. The narrowed unit of the line16 fault carries the same areas, apart from
+its starving device.
 
 .. list-table::
    :header-rows: 1

@@ -61,8 +61,8 @@ axis, and the ten units of the two tracks fill two rows below with a dummy unit 
 end (`doc/layout.rst`). `signoff run signoff/core.toml` passes: zero DRC errors in
 KLayout's deck and Magic's full rules, an LVS match in netgen, and a fine LSB of 101.1 ps
 on the extracted stage at tt (row 90 to 110 ps). Its planted fault, the unit's sense NMOS
-left out of the drawing, is caught by LVS. The picture below predates the one-finger
-cells.
+left out of the drawing, is caught by LVS. The picture below is drawn from
+`build/gds/tdc_stage8.gds` by `make layout-png`.
 
 ![the drawn tdc_stage8](doc/stage8.png)
 
@@ -193,6 +193,7 @@ signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in
 | command | what it does |
 |---|---|
 | `make` | synthesises the logic with Yosys to sky130_fd_sc_hd cells, writes its SPICE netlist (`build/ctrl/tdc_ctrl.spice`), checks that the generated decks are current, and draws the four leaf cells and `tdc_stage8` into `build/gds` (`make layout`) |
+| `make layout-png` | draws `build/gds/tdc_stage8.gds` into `doc/stage8.png` with the kit's layer colours (needs the klayout Python module, `$PYTHON_EXE` by default) |
 | `make sim` | converts a short input sweep of the whole converter at typical and writes `build/sweep_tt.png` |
 | `make test` | the tests and sign-off, as CI runs them (`pytest`, `signoff run signoff/tdc.toml` and `signoff run signoff/core.toml`) |
 | `make timing` | each stage's grant path against its wait, and D − P skew in both orders, at tt and ss_cold |
