@@ -12,6 +12,7 @@ from collections import defaultdict
 from pathlib import Path
 
 TICKS = os.sysconf("SC_CLK_TCK")
+PROJECT = Path(__file__).resolve().parents[1]
 FIELDS = ("pid", "started", "folder", "deck", "cpu_s", "peak_kb", "first_seen", "last_seen")
 KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+", re.IGNORECASE)
 KIT_MOSFET = re.compile(r"sky130_fd_pr__(?:n|p|special_n|special_p)fet\w*", re.IGNORECASE)
@@ -134,6 +135,8 @@ def read_netlist(path, subckts, top, kit_root, depth=0):
             continue
         elif word in (".include", ".inc"):
             name = line.split(None, 1)[1].strip().strip("'\"")
+            # the project's decks name their includes from $ROOT, as ngspice's environment does
+            name = name.replace("$ROOT", os.environ.get("ROOT", str(PROJECT)))
             target = Path(name) if Path(name).is_absolute() else path.parent / name
             if kit_root and str(target).startswith(str(kit_root)):
                 continue

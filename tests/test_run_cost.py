@@ -154,3 +154,7 @@ def test_exited_process_is_skipped_and_a_live_one_without_peak_fails(tmp_path):
     fake_process(tmp_path, 2, "Name:\tngspice\nState:\tR (running)\n")
     with pytest.raises(CostError, match="VmHWM"):
         run_cost.read_process(2, tmp_path)
+
+
+def test_include_from_the_project_root():
+    assert run_cost.count_mosfets(CASES / "rooted.sp", kit_root="/opt/pdk") == 2
