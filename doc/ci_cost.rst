@@ -273,3 +273,71 @@ since the kick bench times that unit of line32 within 0.2 ps of its last unit (c
 tt). In a
 conversion the two units of a stage fire at most that stage's line delay apart, so the
 late P edge was a feature of the old deck rather than of the converter.
+
+The path63 bench on its two tracks
+----------------------------------
+
+The path63 row reads only D − P through the seven stages, so its bench holds the two tracks
+of a full-scale conversion and nothing else. In ``benches/path63.sp`` each stage has its A
+and B waits, its steer, its line and its two output units, chained as in the converter: D
+of each stage drives the next stage's A wait and P its B wait, and stage0's D and P each
+drive a wait. The reference and bias are the real ones with the 20 fF wire estimate on VBN.
+START and STOP reach the sign stage's waits through 500 Ω with 100 ps edges, at the times
+of the analog-top deck (START at 8 ns, STOP 16 ns later).
+
+The MUTEXes and receivers are left out. With START that far ahead every MUTEX grants A, and
+in the analog-top deck each grant reached its steer 307 ps before the A edge did. Each steer
+is therefore held on the A grant from the start by four inverters from the rails, sized as
+the MUTEX's gate drivers (GA and GBB high, GAB and GB low), and the record's grant fields
+read each steer's GA at the end. The MUTEX's loads stay: an inverter of its input size on
+each wait's tap and its reset inverter on RST. The receivers are not on either track, and
+START's and STOP's are the same cell, so their delays cancel in D − P. Their reset inverters
+stay on RST too. RST needs all nine, because without them it fell about 5 ps sooner, every
+unit ran about 0.09 % slower and the path read 5.2 ps longer at trtol 1. The deck holds
+2 440 kit MOSFETs against 2 686 in the analog-top deck.
+
+Both decks were run at tt without mismatch, through a scratch configuration whose row has no
+samples, with ``/usr/bin/time -v`` around ``signoff sim``, the unit, wait, MUTEX and steer
+extracted and the reference, bias and receivers from the schematic, on the 8-core machine
+with other runs beside them. CPU is user and system time, and memory the largest resident
+set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - D − P at trtol 7 (ps)
+     - D − P at trtol 1 (ps)
+     - CPU at trtol 7 (s)
+     - peak memory (GB)
+   * - analog top
+     - 6 229.59
+     - 6 182.03
+     - 114
+     - 2.17
+   * - two tracks
+     - 6 229.16
+     - 6 183.77
+     - 95
+     - 1.99
+
+The two decks agree to 0.4 ps at trtol 7 and 1.7 ps at trtol 1. The numerical error is
+larger than that: trtol 7 reads 45 to 48 ps longer than trtol 1 in either deck, and at
+trtol 1 the D path alone read 1.8 ps longer than at trtol 0.3 (the second of the attempts
+above). In the analog-top deck at trtol 1 START's receiver took 163.63 ps and STOP's
+163.65 ps, so they cancel to 0.02 ps. Taking the MUTEX input loads off the taps moves the
+path by 0.2 ps.
+
+With ``signoff sim signoff/tdc.toml path63 --corner tt -j 3`` on the new deck, the 30
+samples read a mean path of 6 228 ps with σ = 13.8 ps, so σ/mean is 0.00221, against 0.00284
+in the CI run of 7d84ea3 and the row's 0.003968. A run took 70 to 110 CPU-seconds (read with
+``ps`` every 10 s, three runs at once beside other runs) and at most 1.99 GB.
+
+Note that the new figure leaves out the receivers' mismatch, since their delays cancel only
+in the nominal run. A scratch deck of the two receivers, each loaded by its wait, read START's
+receiver at 165.7 ps on average over 30 samples at tt (trtol 1), and the difference of the
+two at σ = 5.85 ps, which the analog-top deck added to D − P. That difference is an offset at
+the converter's input, held by the offset row, and not a delay of the path. Added in
+quadrature it would bring the new samples to 0.00240. The rest of the change from 0.00284,
+about 15 %, lies within the sampling error of two independent sets of 30 samples (about 13 %
+each, 19 % for their difference), as the mismatch draw follows the deck.

@@ -228,7 +228,11 @@ Since that run the lsb bench simulates only the six lines of the path, each driv
 stage's A wait and loaded by its output unit and the next stage's wait, on the real
 reference and bias with the converter's other units idle (1 880 MOSFETs in place of the
 analog top's 2 658), and reads 2.7 to 3.0 CPU-minutes a corner on a busy machine ("Cost
-of a sign-off run", section "The lsb bench on its lines").
+of a sign-off run", section "The lsb bench on its lines"). The path63 bench likewise
+simulates only the two tracks of the path, each steer held on the A grant by inverters in
+place of its MUTEX and the receivers left out (2 440 MOSFETs), in 70 to 110 CPU-seconds a
+sample and 1.99 GB. Its 30 samples at tt read 0.00221, without the receivers' mismatch
+("Cost of a sign-off run", section "The path63 bench on its two tracks").
 
 `.ci/run` on a clean clone of commit 7d84ea3 with an empty HOME took 89.5 minutes of wall
 time on 8 cores and 419 CPU minutes, synthesis, tests and both sign-offs included, against
