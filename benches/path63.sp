@@ -34,11 +34,10 @@ XUP PS P VBN RST VDD VSS tdc_unit
 .ends path_stage
 
 * supply and controls through 500 ohm with 100 ps edges
-* START and STOP enter the sign stage's waits directly. The receivers are not on either
-* track and are the same cell, so their nominal delays cancel in D - P. Their mismatch is
-* an offset at the input, which this figure leaves out.
 VDD VDD 0 {vdd}
 VRST RSTS 0 PWL(0 {vdd} 3n {vdd} 3.1n 0)
+VARM ARMS 0 PWL(0 0 5n 0 5.1n {vdd})
+RARM ARMS ARM 500
 VRNG RNGS 0 0
 VSTA STAS 0 PWL(0 0 {tstart} 0 {tstart+0.1n} {vdd})
 VSTO STOS 0 PWL(0 0 {tstart+tin} 0 {tstart+tin+0.1n} {vdd})
@@ -47,14 +46,14 @@ RRNG RNGS RANGE 500
 RSTA STAS START 500
 RSTO STOS STOP 500
 
-* the receivers' reset inverters, which load RST as in the converter
-XPRA RLA RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XNRA RLA RST 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPRB RLB RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XNRB RLB RST 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* receivers
+* They are not on the tracks, but their mismatch moves START against STOP, which the
+* figure has always held, so both stay in.
+XRA START ARM RST RA VDD 0 tdc_rx
+XRB STOP ARM RST RB VDD 0 tdc_rx
 
 * stages, sign first
-XS6 START STOP VBN RST D6 P6 DS6 DL6 VDD 0 path_stage
+XS6 RA RB VBN RST D6 P6 DS6 DL6 VDD 0 path_stage
 XL6 DS6 DL6 VBN RST VDD 0 tdc_line32
 XS5 D6 P6 VBN RST D5 P5 DS5 DL5 VDD 0 path_stage
 XL5 DS5 DL5 VBN RST VDD 0 tdc_line16

@@ -285,16 +285,18 @@ drive a wait. The reference and bias are the real ones with the 20 fF wire estim
 START and STOP reach the sign stage's waits through 500 Ω with 100 ps edges, at the times
 of the analog-top deck (START at 8 ns, STOP 16 ns later).
 
-The MUTEXes and receivers are left out. With START that far ahead every MUTEX grants A, and
-in the analog-top deck each grant reached its steer 307 ps before the A edge did. Each steer
-is therefore held on the A grant from the start by four inverters from the rails, sized as
-the MUTEX's gate drivers (GA and GBB high, GAB and GB low), and the record's grant fields
-read each steer's GA at the end. The MUTEX's loads stay: an inverter of its input size on
-each wait's tap and its reset inverter on RST. The receivers are not on either track, and
-START's and STOP's are the same cell, so their delays cancel in D − P. Their reset inverters
-stay on RST too. RST needs all nine, because without them it fell about 5 ps sooner, every
-unit ran about 0.09 % slower and the path read 5.2 ps longer at trtol 1. The deck holds
-2 440 kit MOSFETs against 2 686 in the analog-top deck.
+The MUTEXes are left out. With START that far ahead every MUTEX grants A, and in the
+analog-top deck each grant reached its steer 307 ps before the A edge did. Each steer is
+therefore held on the A grant from the start by four inverters from the rails, sized as the
+MUTEX's gate drivers (GA and GBB high, GAB and GB low), and the record's grant fields read
+each steer's GA at the end. The MUTEX's loads stay: an inverter of its input size on each
+wait's tap and its reset inverter on RST. Without those reset inverters RST fell about 5 ps
+sooner, every unit ran about 0.09 % slower and the path read 5.2 ps longer at trtol 1. The
+receivers stay in front of the sign stage. Their nominal delays cancel in D − P (163.63
+against 163.65 ps at trtol 1), but their mismatch moves START against STOP by σ = 5.85 ps
+(a scratch deck of the two receivers, 30 samples at tt), and the figure has always held that.
+With the fingered cells the deck without receivers held 2 440 kit MOSFETs against 2 686 in
+the analog-top deck.
 
 Both decks were run at tt without mismatch, through a scratch configuration whose row has no
 samples, with ``/usr/bin/time -v`` around ``signoff sim``, the unit, wait, MUTEX and steer
@@ -328,16 +330,13 @@ above). In the analog-top deck at trtol 1 START's receiver took 163.63 ps and ST
 163.65 ps, so they cancel to 0.02 ps. Taking the MUTEX input loads off the taps moves the
 path by 0.2 ps.
 
-With ``signoff sim signoff/tdc.toml path63 --corner tt -j 3`` on the new deck, the 30
-samples read a mean path of 6 228 ps with σ = 13.8 ps, so σ/mean is 0.00221, against 0.00284
-in the CI run of 7d84ea3 and the row's 0.003968. A run took 70 to 110 CPU-seconds (read with
-``ps`` every 10 s, three runs at once beside other runs) and at most 1.99 GB.
-
-Note that the new figure leaves out the receivers' mismatch, since their delays cancel only
-in the nominal run. A scratch deck of the two receivers, each loaded by its wait, read START's
-receiver at 165.7 ps on average over 30 samples at tt (trtol 1), and the difference of the
-two at σ = 5.85 ps, which the analog-top deck added to D − P. That difference is an offset at
-the converter's input, held by the offset row, and not a delay of the path. Added in
-quadrature it would bring the new samples to 0.00240. The rest of the change from 0.00284,
-about 15 %, lies within the sampling error of two independent sets of 30 samples (about 13 %
-each, 19 % for their difference), as the mismatch draw follows the deck.
+On the deck without receivers and with the fingered cells, ``signoff sim
+signoff/tdc.toml path63 --corner tt -j 3`` read σ/mean 0.00221 over 30 samples (σ = 13.8 ps
+on 6 228 ps), 70 to 110 CPU-seconds a run. The receivers' 5.85 ps added in quadrature give
+0.00240, so that deck was not taken. With the receivers and the one-finger cells the deck
+holds 1 537 kit MOSFETs, and the same call (``-j 4``, on main after the one-finger cells
+were merged) read σ/mean 0.00237 (σ = 14.8 ps), 68 CPU-seconds a run on average and at most
+1.26 GB, against 0.00284 in the CI run of 7d84ea3 and the row's 0.003968. The change from
+0.00284 lies within the sampling error of two independent sets of 30 samples (about 13 %
+each, 19 % for their difference), since the mismatch draw follows the deck and the unit's
+starving device is now one 6 µm finger in place of six 1 µm ones.

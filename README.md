@@ -232,9 +232,9 @@ stage's A wait and loaded by its output unit and the next stage's wait, on the r
 reference and bias with the converter's other units idle (1 880 MOSFETs in place of the
 analog top's 2 658), and reads 2.7 to 3.0 CPU-minutes a corner on a busy machine ("Cost
 of a sign-off run", section "The lsb bench on its lines"). The path63 bench likewise
-simulates only the two tracks of the path, each steer held on the A grant by inverters in
-place of its MUTEX and the receivers left out (2 440 MOSFETs), in 70 to 110 CPU-seconds a
-sample and 1.99 GB. Its 30 samples at tt read 0.00221, without the receivers' mismatch
+simulates only the receivers and the two tracks of the path, each steer held on the A grant
+by inverters in place of its MUTEX (1 537 MOSFETs with the one-finger cells), in about 68
+CPU-seconds a sample and 1.26 GB. Its 30 samples at tt read 0.00237
 ("Cost of a sign-off run", section "The path63 bench on its two tracks").
 
 `.ci/run` on a clean clone of commit 7d84ea3 with an empty HOME took 89.5 minutes of wall
