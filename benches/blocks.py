@@ -1,4 +1,4 @@
-"""Block runs of the analog top that feed the numpy model: unit delays, stage skews, MUTEX offsets, noise."""
+"""Block runs that feed the numpy model: unit delays and noise from the lines, skews and MUTEX offsets from the fronts."""
 
 import math
 import os
@@ -49,6 +49,9 @@ SENSE_DRAIN = 0.5
 FINE_PATH_UNITS = 63
 OUTPUT_UNITS = 14
 
+# the fronts deck's stages carry one unit in place of each line
+FRONT_WIDTHS = (0, 1, 1, 1, 1, 1, 1)
+
 
 def line_outputs(width, path, out):
     """Output nets of a line's units in order, as the line subcircuits name them."""
@@ -57,12 +60,13 @@ def line_outputs(width, path, out):
     return line_outputs(width // 2, f"{path}.x1", f"{path}.m") + line_outputs(width // 2, f"{path}.x2", out)
 
 
-def stage_nets(k, prefix="", hooks=True):
+def stage_nets(k, prefix="", hooks=True, widths=tdc.WIDTHS):
     """Inputs, steer outputs, unit outputs and stage outputs of stage k.
 
-    The names are those of the block deck, or with hooks=False those of the analog top under prefix.
+    The names are those of the fronts deck, or with hooks=False those of the analog top under
+    prefix. widths gives each stage's line length, one unit a line in the fronts deck.
     """
-    width = tdc.WIDTHS[k]
+    width = widths[k]
     if k == tdc.STAGES - 1:
         a_in, b_in = "start", "stop"
     elif hooks:
@@ -79,10 +83,10 @@ def stage_nets(k, prefix="", hooks=True):
     return {"a": a_in, "b": b_in, "ds": f"{stage}.ds", "units": units, "d": f"{prefix}d{k}", "p": f"{prefix}p{k}"}
 
 
-def saved_nets(prefix="", hooks=True):
+def saved_nets(prefix="", hooks=True, widths=tdc.WIDTHS):
     nets = ["vdd"]
     for k in range(tdc.STAGES - 1, -1, -1):
-        found = stage_nets(k, prefix, hooks)
+        found = stage_nets(k, prefix, hooks, widths)
         nets += [found["a"], found["b"], found["ds"], *found["units"], found["d"], found["p"]]
     return list(dict.fromkeys(nets))
 
@@ -98,11 +102,6 @@ def _hooks(k):
         f"VTA{k} ta{k} 0 PWL(0 0 1 0)",
         f"VTB{k} tb{k} 0 PWL(0 0 1 0)",
     ])
-
-
-def _stage_line(k):
-    a_in, b_in = ("RA", "RB") if k == tdc.STAGES - 1 else (f"a{k}", f"b{k}")
-    return f"X{k} {a_in} {b_in} VBN RST d{k} p{k} G{k} G{k + 7} VDD 0 tdc_stage{tdc.WIDTHS[k]}"
 
 
 def _edges(name, t_edge, rise=50e-12, supply="supply"):
@@ -122,16 +121,25 @@ def _chain(mode):
 
 
 def delay_runs(nets, prefix="", sources=("vsta", "vsto"), edge_a=EDGE_A, edge_b=EDGE_B, end=LONG + TAIL,
-               grant="g", supply="supply", record=None, op=False):
-    """START first by LONG, then the centre of code -22, where every stage grants B.
+               grant="g", supply="supply", record=None, op=False, probe=None):
+    """START first by LONG, then STOP first by an input at which every stage grants B.
 
     With every stage on B, t_B - t_A alternates in sign down the stages and ends at
     -(L6 - L5 + L4 - L3 + L2 - L1) - L1/2 - T_in at stage 0, so the input is set from the
-    line sums of the first run. record(run) names a file for the grant records, else they go
-    to the log. With op, each transient follows an operating point of its own, so a failing
-    one voids the run before tran can fall back to a transient one.
+    line sums of the first run. With the converter's lines that is the centre of code -22,
+    and with one unit a line every stage sees about half a unit. record(run) names a file
+    for the grant records, else they go to the log. With op, each transient follows an
+    operating point of its own, so a failing one voids the run before tran can fall back to
+    a transient one. A probe net's level at the earlier edge goes into each grant record.
     """
     start, stop = sources
+
+    def level(edge):
+        return [f"meas tran probe_at FIND v({probe}) AT={edge:.6e}"] if probe else []
+
+    def head(run):
+        return f"grants run={run}" + (" probe=$&probe_at" if probe else "")
+
     lines = [
         "* delay run, START first",
         _edges(start, edge_a, supply=supply),
@@ -139,17 +147,12 @@ def delay_runs(nets, prefix="", sources=("vsta", "vsto"), edge_a=EDGE_A, edge_b=
         *(["op"] if op else []),
         f"tran 1n {edge_a + end:.6e}",
         "wrdata delay_a.txt " + " ".join(f"v({net})" for net in nets),
-        *grant_record("grants run=delay_a", grant=grant, to=record and record("delay_a")),
-        "let half = v(vdd)[0]/2",
-    ]
-    for k in range(1, tdc.STAGES):
-        lines += [f"meas tran enter{k} WHEN v({prefix}x{k}.ds)=$&half RISE=1",
-                  f"meas tran leave{k} WHEN v({prefix}x{k}.dl)=$&half RISE=1"]
-    lines += [
-        "let span = (leave6-enter6) - (leave5-enter5) + (leave4-enter4) - (leave3-enter3) + (leave2-enter2) - (leave1-enter1)/2",
+        *level(edge_a),
+        *grant_record(head("delay_a"), grant=grant, to=record and record("delay_a")),
+        *span_lines(prefix),
         "set b_span = \"$&span\"",
         "destroy all",
-        "* delay run, STOP first at the centre of code -22",
+        "* delay run, STOP first, every stage on B",
         _edges(stop, edge_b, supply=supply),
         f"let t_start = {edge_b:.6e} + $b_span",
         "let t_top = t_start + 50p",
@@ -157,10 +160,25 @@ def delay_runs(nets, prefix="", sources=("vsta", "vsto"), edge_a=EDGE_A, edge_b=
         *(["op"] if op else []),
         f"tran 1n {edge_b + end:.6e}",
         "wrdata delay_b.txt " + " ".join(f"v({net})" for net in nets),
-        *grant_record("grants run=delay_b", grant=grant, to=record and record("delay_b")),
+        *level(edge_b),
+        *grant_record(head("delay_b"), grant=grant, to=record and record("delay_b")),
         "destroy all",
     ]
     return lines
+
+
+def span_lines(prefix="", after=None):
+    """Control lines that set span, the alternating sum of the line delays after time 'after'.
+
+    STOP first by span puts every stage on B, as delay_runs explains.
+    """
+    delay = f" TD={after:.6e}" if after else ""
+    lines = ["let half = v(vdd)[0]/2"]
+    for k in range(1, tdc.STAGES):
+        lines += [f"meas tran enter{k} WHEN v({prefix}x{k}.ds)=$&half RISE=1{delay}",
+                  f"meas tran leave{k} WHEN v({prefix}x{k}.dl)=$&half RISE=1{delay}"]
+    return lines + ["let span = (leave6-enter6) - (leave5-enter5) + (leave4-enter4) - (leave3-enter3) "
+                    "+ (leave2-enter2) - (leave1-enter1)/2"]
 
 
 def grant_record(head, indent="", grant="g", to=None):
@@ -251,62 +269,25 @@ def _noise_runs():
     ]
 
 
-def block_deck(header, netlist, root=ROOT):
-    nets = saved_nets()
-    stages = []
-    for k in range(tdc.STAGES - 1, -1, -1):
-        if k < tdc.STAGES - 1:
-            stages.append(_hooks(k))
-        stages.append(_stage_line(k))
+def _supplies(sources):
+    """The supply, and the bench's controls and edges through 500 ohm, for sources among rst, arm, start, stop."""
+    drive = {
+        "rst": ("VRST RSTS 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)", "RRST RSTS RST 500"),
+        "arm": ("VARM ARMS 0 PWL(0 0 2n 0 2.1n {vdd})", "RARM ARMS ARM 500"),
+        "range": ("VRNG RNGS 0 0", "RRNG RNGS RANGE 500"),
+        "start": ("VSTA STAS 0 PWL(0 0 1 0)", "RSTA STAS START 500"),
+        "stop": ("VSTO STOS 0 PWL(0 0 1 0)", "RSTO STOS STOP 500"),
+    }
+    return ["* supply and controls through 500 ohm", "VDD VDD 0 {vdd}",
+            *[drive[name][0] for name in sources], *[drive[name][1] for name in sources]]
 
-    control = [
-        ".control",
-        "set num_threads=1",
-        "let supply = @vdd[dc]",
-        *_noise_runs(),
-        *_chain("chain"),
-        "save " + " ".join(f"v({net})" for net in nets) + " " + " ".join(f"v(g{k})" for k in range(14)),
-        *delay_runs(nets),
-        *_offset_runs(),
-        ".endc",
-    ]
-    return "\n".join([
-        "block runs of the analog top for the model, fine range",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root}/cells/tdc_line.sp",
-        f".include {root}/cells/tdc_stages.sp",
-        ".option reltol=1e-4 trtol=1 klu",
-        "",
-        "* supply and controls through 500 ohm",
-        "VDD VDD 0 {vdd}",
-        "VRST RSTS 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
-        "VARM ARMS 0 PWL(0 0 2n 0 2.1n {vdd})",
-        "VRNG RNGS 0 0",
-        "VSTA STAS 0 PWL(0 0 1 0)",
-        "VSTO STOS 0 PWL(0 0 1 0)",
-        "RRST RSTS RST 500",
-        "RARM ARMS ARM 500",
-        "RRNG RNGS RANGE 500",
-        "RSTA STAS START 500",
-        "RSTO STOS STOP 500",
-        "",
-        "* the analog top's blocks in its own order, so they draw its mismatch,",
-        "* with every inner stage's inputs on a chain resistor or on test sources",
-        "XRA START ARM RST RA VDD 0 tdc_rx",
-        "XRB STOP ARM RST RB VDD 0 tdc_rx",
-        *stages,
-        "XLD d0 LDW LDM VDD 0 tdc_wait",
-        "XLP p0 LPW LPM VDD 0 tdc_wait",
-        "XI RANGE IREF VDD 0 tdc_iref",
-        "XB IREF VBNB VDD 0 tdc_bias",
-        "RVB VBNB VBN 1",
-        "RVG VBN 0 1e12",
-        "CWN VBN 0 20f",
-        "",
-        "* the logic's capture inputs on the grant copies",
-        *[f"XQ{k} G{k} 0 0 VDD VDD Q{k} sky130_fd_sc_hd__inv_1" for k in range(13, -1, -1)],
-        "",
+
+def _bias(vbn="VBN"):
+    return ["XI RANGE IREF VDD 0 tdc_iref", f"XB IREF {vbn} VDD 0 tdc_bias"]
+
+
+def _noise_copy():
+    return [
         "* a copy of the starving device for the noise estimate, drain at half the supply",
         "VNI NNI 0 0 ac 1",
         "RNI NNI 0 1k",
@@ -315,6 +296,137 @@ def block_deck(header, netlist, root=ROOT):
         "VJS NJD NJS 0",
         "XNJ NJS NJG 0 0 sky130_fd_pr__nfet_01v8 W=6 L=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58",
         "HJO NJO 0 VJS 1",
+    ]
+
+
+def line_nets(prefix=""):
+    """Steer output and unit outputs of lines 32 to 1 in the lines deck, in the order the edge takes them."""
+    nets = ["vdd"]
+    for k in range(tdc.STAGES - 1, 0, -1):
+        found = stage_nets(k, prefix)
+        nets += [found["ds"], *found["units"]]
+    return nets
+
+
+def _track(width):
+    """The D track of one stage: its A wait, MUTEX and steer, the line and both output units.
+
+    B's wait is left out and its inputs sit on VSS, so the MUTEX grants A as the edge comes,
+    P stays low, and the P unit loads VBN without firing.
+    """
+    line = "tdc_unit" if width == 1 else f"tdc_line{width}"
+    return [
+        f".subckt lines_track{width} A D VBN RST VDD VSS",
+        "XWA A AW AM VDD VSS tdc_wait",
+        "XM AM VSS RST GA GAB GB GBB QA QB VDD VSS tdc_mutex",
+        "XS AW VSS GA GAB GB GBB RST DS PS VDD VSS tdc_steer",
+        f"XL DS DL VBN RST VDD VSS {line}",
+        "XUD DL D VBN RST VDD VSS tdc_unit",
+        "XUP PS P VBN RST VDD VSS tdc_unit",
+        f".ends lines_track{width}",
+    ]
+
+
+def lines_deck(header, netlist, root=ROOT):
+    """Every line on the reference and bias, run by the D track of a conversion, and the noise runs."""
+    nets = line_nets()
+    tracks, chain = [], []
+    for k in range(tdc.STAGES - 1, 0, -1):
+        width = tdc.WIDTHS[k]
+        tracks += _track(width)
+        chain.append(f"X{k} {'START' if k == tdc.STAGES - 1 else f'd{k + 1}'} d{k} VBN RST VDD 0 lines_track{width}")
+    end = EDGE_A + LONG + TAIL
+    control = [
+        ".control",
+        "set num_threads=1",
+        "let supply = @vdd[dc]",
+        *_noise_runs(),
+        "save " + " ".join(f"v({net})" for net in nets),
+        "* the D track as START takes it",
+        _edges("vsta", EDGE_A),
+        f"tran 1n {end:.6e}",
+        "wrdata lines.txt " + " ".join(f"v({net})" for net in nets),
+        "destroy all",
+        ".endc",
+    ]
+    return "\n".join([
+        "lines of the converter on its reference and bias for the model, fine range",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/cells/tdc_line.sp",
+        ".option reltol=1e-4 trtol=1 klu",
+        "",
+        *_supplies(("rst", "range", "start")),
+        "",
+        *tracks,
+        "",
+        "* the D tracks of stages 6 to 1 in a chain, each line loaded as in the converter",
+        *chain,
+        "",
+        "* stage0's A wait loads d1, and its units load VBN as in the converter",
+        "XWA0 d1 AW0 AM0 VDD 0 tdc_wait",
+        "XUD0 0 D0 VBN RST VDD 0 tdc_unit",
+        "XUP0 0 P0 VBN RST VDD 0 tdc_unit",
+        "",
+        *_bias(),
+        "CWN VBN 0 20f",
+        "",
+        *_noise_copy(),
+        "",
+        *control,
+        ".end",
+        "",
+    ])
+
+
+def _front_line(k):
+    a_in, b_in = ("RA", "RB") if k == tdc.STAGES - 1 else (f"a{k}", f"b{k}")
+    cell = "tdc_stage0" if k == 0 else "tdc_stage1"
+    return f"X{k} {a_in} {b_in} VBN RST d{k} p{k} G{k} G{k + 7} VDD 0 {cell}"
+
+
+def fronts_deck(header, netlist, root=ROOT):
+    """The seven stages with one unit in place of each line, for the skews and the MUTEX offsets."""
+    nets = saved_nets(widths=FRONT_WIDTHS)
+    stages = []
+    for k in range(tdc.STAGES - 1, -1, -1):
+        if k < tdc.STAGES - 1:
+            stages.append(_hooks(k))
+        stages.append(_front_line(k))
+
+    control = [
+        ".control",
+        "set num_threads=1",
+        "let supply = @vdd[dc]",
+        *_chain("chain"),
+        "save " + " ".join(f"v({net})" for net in nets) + " " + " ".join(f"v(g{k})" for k in range(14)),
+        *delay_runs(nets),
+        *_offset_runs(),
+        ".endc",
+    ]
+    return "\n".join([
+        "stage fronts of the converter for the model, fine range",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/cells/tdc_stages.sp",
+        ".option reltol=1e-4 trtol=1 klu",
+        "",
+        *_supplies(("rst", "arm", "range", "start", "stop")),
+        "",
+        "* receivers and stages in the analog top's order, each line a single unit,",
+        "* with every inner stage's inputs on a chain resistor or on test sources",
+        "XRA START ARM RST RA VDD 0 tdc_rx",
+        "XRB STOP ARM RST RB VDD 0 tdc_rx",
+        *stages,
+        "XLD d0 LDW LDM VDD 0 tdc_wait",
+        "XLP p0 LPW LPM VDD 0 tdc_wait",
+        *_bias("VBNB"),
+        "RVB VBNB VBN 1",
+        "RVG VBN 0 1e12",
+        "CWN VBN 0 20f",
+        "",
+        "* the logic's capture inputs on the grant copies",
+        *[f"XQ{k} G{k} 0 0 VDD VDD Q{k} sky130_fd_sc_hd__inv_1" for k in range(13, -1, -1)],
         "",
         *control,
         ".end",
@@ -336,20 +448,38 @@ def crossing(time, value, level, after):
     return None
 
 
-def read_delays(path, nets):
-    """Crossing time of every saved net in one delay run, by name."""
+def read_delays(path, nets, after=0.0):
+    """Crossing time of every saved net in one delay run after time 'after', by name."""
     time, values = figures.read_wrdata(path)
     if len(values) != len(nets):
         raise FigureError(f"{path} holds {len(values)} signals, the deck saved {len(nets)}")
     half = 0.5 * float(values[nets.index("vdd")][0])
-    return {net: crossing(time, value, half, 0.0) for net, value in zip(nets, values)}
+    return {net: crossing(time, value, half, after) for net, value in zip(nets, values)}
 
 
-def stage_delays(crossings, a_first, run, prefix="", hooks=True):
+def line_delays(path, prefix=""):
+    """Delay of every unit of lines 32 to 1 from the lines run, with an empty line for stage 0."""
+    nets = line_nets(prefix)
+    crossings = read_delays(path, nets)
+    units = [np.zeros(0)]
+    for k in range(1, tdc.STAGES):
+        found = stage_nets(k, prefix)
+        chain = [found["ds"], *found["units"]]
+        missing = [net for net in chain if crossings[net] is None]
+        if missing:
+            raise FigureError(f"{path}: {', '.join(missing[:4])} never rose, so line{tdc.WIDTHS[k]} has no delays")
+        line = np.diff([crossings[net] for net in chain])
+        if np.any(line <= 0):
+            raise FigureError(f"{path}: a unit of line{tdc.WIDTHS[k]} rose before the one that drives it")
+        units.append(line)
+    return units
+
+
+def stage_delays(crossings, a_first, run, prefix="", hooks=True, widths=tdc.WIDTHS):
     """Units of every line, and each stage's D - P delay beyond its line, from one delay run."""
     units, skew = [], np.zeros(tdc.STAGES)
     for k in range(tdc.STAGES):
-        nets = stage_nets(k, prefix, hooks)
+        nets = stage_nets(k, prefix, hooks, widths)
         missing = [net for net in (nets["a"], nets["b"], nets["ds"], *nets["units"], nets["d"], nets["p"])
                    if crossings.get(net) is None]
         if missing:
@@ -437,51 +567,61 @@ def jitter(unit_density, vbn_density, frequency, current, gm, unit_delay, path_u
 
 # the whole set
 
-def delays(folder, found, prefix="", hooks=True):
-    """Units and skews of both delay runs: units and skew_a from START first, units_b and skew_b from STOP first."""
-    nets = saved_nets(prefix, hooks)
+def delays(folder, found, prefix="", hooks=True, widths=tdc.WIDTHS):
+    """Units and skews of both delay runs: units and skew_a from START first, units_b and skew_b from STOP first.
+
+    A grant record with a 'from' time reads its run's edges after that time only.
+    """
+    nets = saved_nets(prefix, hooks, widths)
     runs = []
     for name, a_first in (("delay_a", True), ("delay_b", False)):
         grant = [record for record in found if record.kind == "grants" and record.value("run") == name]
         if len(grant) != 1:
             raise FigureError(f"the log holds {len(grant)} grant records of {name}")
         check_grants(grant[0], a_first)
-        runs += stage_delays(read_delays(folder / f"{name}.txt", nets), a_first, name, prefix, hooks)
+        after = grant[0].number("from") if "from" in grant[0].fields else 0.0
+        runs += stage_delays(read_delays(folder / f"{name}.txt", nets, after), a_first, name, prefix, hooks, widths)
     return runs
 
 
-def converter(folder, log_text):
-    """A model converter from the block runs of one deck, with the noise estimate in its origin."""
-    folder = Path(folder)
+def noise(folder, log_text, unit_delay):
+    """The jitter estimate and its operating point from the noise runs of the lines deck."""
     found = figures.parse_records(log_text)
-    units, skew_a, units_b, skew_b = delays(folder, found)
-    offset = offsets(found)
-
     bias = [record for record in found if record.kind == "bias"]
     copy = [record for record in found if record.kind == "copy"]
     if len(bias) != 1 or len(copy) != 1:
-        raise FigureError("the log lacks the operating point of the noise copy")
+        raise FigureError("the lines log lacks the operating point of the noise copy")
     current = abs(copy[0].number("current"))
     frequency, vbn_noise = read_spectrum(folder / "noise_vbn.txt")
     unit_frequency, unit_noise, gate_noise = read_spectrum(folder / "noise_unit.txt", 2)
     if not np.allclose(frequency, unit_frequency):
         raise FigureError("the two noise runs have different frequency axes")
     gm = float(unit_noise[0] / gate_noise[0])
-    lsb = np.concatenate(units[1:]).mean()
-    sigma = jitter(unit_noise, vbn_noise, frequency, current, gm, lsb)
+    sigma = jitter(unit_noise, vbn_noise, frequency, current, gm, unit_delay)
+    return sigma, {"vbn": bias[0].number("vbn"), "current_a": current, "gm_s": gm}
 
-    origin = {"vbn": bias[0].number("vbn"), "current_a": current, "gm_s": gm,
-              "skew_b_units": [float(np.sum(u)) for u in units_b]}
+
+def converter(folder, lines_log, fronts_log):
+    """A model converter: units and noise from the lines run, skews and offsets from the fronts run."""
+    folder = Path(folder)
+    units = line_delays(folder / "lines.txt")
+    found = figures.parse_records(fronts_log)
+    front_units, skew_a, _, skew_b = delays(folder, found, widths=FRONT_WIDTHS)
+    offset = offsets(found)
+    sigma, origin = noise(folder, lines_log, np.concatenate(units[1:]).mean())
+    origin["front_units"] = [float(np.sum(u)) for u in front_units]
     return tdc.Converter(units, skew_a, skew_b, offset, jitter=sigma, origin=origin)
 
 
 def run_blocks(folder, header, netlist):
-    """Write the block deck into folder, run it, and return its converter."""
+    """Write the lines and fronts decks into folder, run them one after the other, and return the converter."""
     folder = Path(folder)
-    deck = folder / "blocks.sp"
-    deck.write_text(block_deck(header, netlist))
-    log = run_ngspice(deck, folder / "blocks.log", TIMEOUT_SECONDS)
-    return converter(folder, log)
+    logs = []
+    for name, write in (("lines", lines_deck), ("fronts", fronts_deck)):
+        deck = folder / f"{name}.sp"
+        deck.write_text(write(header, netlist))
+        logs.append(run_ngspice(deck, folder / f"{name}.log", TIMEOUT_SECONDS))
+    return converter(folder, *logs)
 
 
 def signoff_settings():

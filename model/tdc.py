@@ -54,18 +54,16 @@ def ideal(lsb):
     return Converter([np.full(w, lsb) for w in WIDTHS], np.zeros(STAGES), np.zeros(STAGES), np.zeros(STAGES))
 
 
-def grants(converter, t_in):
-    """A and B grants of stages 6 to 0 for inputs t_in = t_STOP - t_START.
-
-    A missing STOP is t_in = +inf, a missing START -inf, and no edge at all nan.
-    Returns two boolean arrays of shape (len(t_in), 7), column k for stage k.
-    """
+def _walk(converter, t_in):
+    """t_B - t_A at the inputs of stages 6 to 0, and the A and B grants, column k for stage k."""
     delta = np.atleast_1d(np.asarray(t_in, dtype=float)).copy()
+    residual = np.zeros((len(delta), STAGES))
     lead_a = np.zeros((len(delta), STAGES), dtype=bool)
     lead_b = np.zeros((len(delta), STAGES), dtype=bool)
     present = ~np.isnan(delta)
 
     for k in range(STAGES - 1, -1, -1):
+        residual[:, k] = delta
         a_first = present & (delta > converter.offset[k])
         b_first = present & ~a_first
         lead_a[:, k] = a_first
@@ -75,7 +73,22 @@ def grants(converter, t_in):
         line = converter.lines[k]
         with np.errstate(invalid="ignore"):
             delta = np.where(a_first, delta - line - converter.skew_a[k], -delta - line - converter.skew_b[k])
+    return residual, lead_a, lead_b
+
+
+def grants(converter, t_in):
+    """A and B grants of stages 6 to 0 for inputs t_in = t_STOP - t_START.
+
+    A missing STOP is t_in = +inf, a missing START -inf, and no edge at all nan.
+    Returns two boolean arrays of shape (len(t_in), 7), column k for stage k.
+    """
+    _, lead_a, lead_b = _walk(converter, t_in)
     return lead_a, lead_b
+
+
+def residuals(converter, t_in):
+    """t_B - t_A at the inputs of every stage, shape (len(t_in), 7), column k for stage k and column 6 t_in."""
+    return _walk(converter, t_in)[0]
 
 
 def decode(lead):

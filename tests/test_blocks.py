@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -29,13 +30,16 @@ def test_crossing_of_a_ramp():
 
 # synthetic delay runs: every net a 40 ps ramp centred on its crossing
 
-def write_run(path, crossings, nets):
+def write_run(path, crossings, nets, never=()):
+    """A wrdata file of the nets; those in never stay low."""
     centres = np.array([crossings[net] for net in nets])
     time = np.unique(np.concatenate([[0.0], centres - RAMP / 2, centres + RAMP / 2, [centres.max() + 1e-9]]))
     columns = []
     for net in nets:
         if net == "vdd":
             columns.append(np.full(len(time), VDD))
+        elif net in never:
+            columns.append(np.zeros(len(time)))
         else:
             columns.append(np.clip((time - crossings[net] + RAMP / 2) / RAMP, 0, 1) * VDD)
     with open(path, "w") as out:
@@ -43,11 +47,11 @@ def write_run(path, crossings, nets):
             out.write(" ".join(f"{t:.12e} {column[row]:.12e}" for column in columns) + "\n")
 
 
-def run_crossings(converter, t_a, t_b, extra_d, extra_p):
+def run_crossings(converter, t_a, t_b, extra_d, extra_p, widths=tdc.WIDTHS):
     """Crossing of every saved net of a run of converter, with edges at t_a (START) and t_b (STOP)."""
     found = {"vdd": 0.0}
     for k in range(tdc.STAGES - 1, -1, -1):
-        nets = blocks.stage_nets(k)
+        nets = blocks.stage_nets(k, widths=widths)
         found[nets["a"]], found[nets["b"]] = t_a, t_b
         a_first = t_b - t_a > converter.offset[k]
         first, second = (t_a, t_b) if a_first else (t_b, t_a)
@@ -116,6 +120,94 @@ def test_a_net_that_never_rises_fails(tmp_path):
         blocks.stage_delays(crossings, True, "a")
 
 
+# the lines run
+
+def lines_crossings(converter, t_start=18e-9, stage_delay=0.4e-9):
+    """Crossing of every net of a lines run of converter, each stage's wait and steer taking stage_delay."""
+    found, t = {"vdd": 0.0}, t_start
+    for k in range(tdc.STAGES - 1, 0, -1):
+        nets = blocks.stage_nets(k)
+        t += stage_delay
+        found[nets["ds"]] = t
+        for net, delay in zip(nets["units"], converter.units[k]):
+            t += delay
+            found[net] = t
+        t += 100e-12
+    return found
+
+
+def test_line_delays_of_a_lines_run(tmp_path):
+    converter = sample_converter()
+    write_run(tmp_path / "lines.txt", lines_crossings(converter), blocks.line_nets())
+    units = blocks.line_delays(tmp_path / "lines.txt")
+    assert len(units) == tdc.STAGES and len(units[0]) == 0
+    for k in range(1, tdc.STAGES):
+        assert np.allclose(units[k], converter.units[k], atol=1e-15)
+
+
+def test_line_delays_refuse_a_dead_or_reordered_line(tmp_path):
+    converter = sample_converter()
+    found = lines_crossings(converter)
+    nets = blocks.line_nets()
+    write_run(tmp_path / "dead.txt", found, nets, never={blocks.stage_nets(4)["units"][5]})
+    with pytest.raises(FigureError, match="never rose, so line8"):
+        blocks.line_delays(tmp_path / "dead.txt")
+    swapped = dict(found)
+    first, second = blocks.stage_nets(5)["units"][2:4]
+    swapped[first], swapped[second] = found[second], found[first]
+    write_run(tmp_path / "swapped.txt", swapped, nets)
+    with pytest.raises(FigureError, match="line16 rose before"):
+        blocks.line_delays(tmp_path / "swapped.txt")
+    with pytest.raises(FigureError, match="missing"):
+        blocks.line_delays(tmp_path / "none.txt")
+
+
+def test_stage_delays_of_a_fronts_run(tmp_path):
+    # one unit in place of each line, 130 ps, and skews as in the converter
+    fronts = SimpleNamespace(units=[np.full(w, 130e-12) for w in blocks.FRONT_WIDTHS], offset=np.zeros(7))
+    nets = blocks.saved_nets(widths=blocks.FRONT_WIDTHS)
+    crossings = run_crossings(fronts, 18e-9, 31e-9, EXTRA_D, EXTRA_P, widths=blocks.FRONT_WIDTHS)
+    write_run(tmp_path / "a.txt", crossings, nets)
+    units, skew = blocks.stage_delays(blocks.read_delays(tmp_path / "a.txt", nets), True, "a",
+                                      widths=blocks.FRONT_WIDTHS)
+    assert [len(u) for u in units] == list(blocks.FRONT_WIDTHS)
+    assert np.allclose(skew, EXTRA_D - EXTRA_P, atol=1e-15)
+
+
+def test_delays_read_each_run_after_its_from_time(tmp_path):
+    # a run that holds an earlier frame with other delays; each grant record's from time picks the later frame
+    early, late = sample_converter(), tdc.ideal(105e-12)
+    nets = blocks.saved_nets()
+    for name, t_a, t_b in (("delay_a", 18e-9, 31e-9), ("delay_b", 14.05e-9, 14e-9)):
+        first = run_crossings(early, t_a, t_b, EXTRA_D, EXTRA_P)
+        second = run_crossings(late, t_a + 50e-9, t_b + 50e-9, EXTRA_D, EXTRA_P)
+        write_two(tmp_path / f"{name}.txt", first, second, nets)
+    found = blocks.figures.parse_records("\n".join([
+        grant_line("delay_a", True, False).replace("run=delay_a", "run=delay_a from=5e-08"),
+        grant_line("delay_b", False, True).replace("run=delay_b", "run=delay_b from=5e-08")]))
+    units, skew_a, _, _ = blocks.delays(tmp_path, found)
+    assert np.allclose(np.concatenate(units[1:]), 105e-12, atol=1e-15)
+    assert np.allclose(skew_a, EXTRA_D - EXTRA_P, atol=1e-15)
+
+
+def write_two(path, first, second, nets):
+    """A wrdata file in which every net rises in both of two frames, and falls between them."""
+    reset = 0.5 * (max(first.values()) + min(value for net, value in second.items() if net != "vdd"))
+    edges = np.array([[first[net], second[net]] for net in nets])
+    time = np.unique(np.concatenate([[0.0, reset - RAMP / 2, reset + RAMP / 2], edges.ravel() - RAMP / 2,
+                                     edges.ravel() + RAMP / 2, [edges.max() + 1e-9]]))
+    columns = []
+    for net, (one, two) in zip(nets, edges):
+        if net == "vdd":
+            columns.append(np.full(len(time), VDD))
+            continue
+        rise = lambda at: np.clip((time - at + RAMP / 2) / RAMP, 0, 1)  # noqa: E731
+        columns.append(np.maximum(rise(one) - rise(reset), rise(two)) * VDD)
+    with open(path, "w") as out:
+        for row, t in enumerate(time):
+            out.write(" ".join(f"{t:.12e} {column[row]:.12e}" for column in columns) + "\n")
+
+
 # records
 
 def grant_line(run, a, b, vdd=VDD):
@@ -136,6 +228,10 @@ def test_check_grants():
 
 
 def bisection_log(threshold, undecided_at=None):
+    return blocks.figures.parse_records(bisection_text(threshold, undecided_at))
+
+
+def bisection_text(threshold, undecided_at=None):
     low, high = np.full(7, blocks.BRACKET[0]), np.full(7, blocks.BRACKET[1])
     lines = []
     for step in range(blocks.STEPS):
@@ -149,7 +245,7 @@ def bisection_log(threshold, undecided_at=None):
         high = np.where(granted, middle, high)
         low = np.where(granted, low, middle)
     lines.append("rec bracket " + " ".join(f"low{k}={low[k]:.9e} high{k}={high[k]:.9e}" for k in range(7)))
-    return blocks.figures.parse_records("\n".join(lines))
+    return "\n".join(lines)
 
 
 def test_offsets_of_a_bisection():
@@ -202,3 +298,74 @@ def test_slow_bias_noise_adds_as_the_count():
     short = blocks.jitter(quiet, slow, frequency, 10e-6, 50e-6, 100e-12, path_units=10, output_units=0)
     long = blocks.jitter(quiet, slow, frequency, 10e-6, 50e-6, 100e-12, path_units=40, output_units=0)
     assert long / short == pytest.approx(4.0, rel=0.01)
+
+
+# the whole set, from both decks
+
+FREQUENCY = np.logspace(3, 11, 41)
+
+
+def write_spectra(path, *densities):
+    with open(path, "w") as out:
+        for row in range(len(FREQUENCY)):
+            out.write(" ".join(f"{FREQUENCY[row]:.6e} {density[row]:.6e}" for density in densities) + "\n")
+
+
+def write_decks(folder, lines, front_unit, offset):
+    """Files and logs of a lines run of lines and a fronts run with one front_unit a line."""
+    write_run(folder / "lines.txt", lines_crossings(lines), blocks.line_nets())
+    fronts = SimpleNamespace(units=[np.full(w, front_unit) for w in blocks.FRONT_WIDTHS], offset=np.zeros(7))
+    nets = blocks.saved_nets(widths=blocks.FRONT_WIDTHS)
+    write_run(folder / "delay_a.txt", run_crossings(fronts, 18e-9, 31e-9, EXTRA_D, EXTRA_P, blocks.FRONT_WIDTHS), nets)
+    # STOP first by about half a unit keeps every stage on B
+    write_run(folder / "delay_b.txt", run_crossings(fronts, 14.06e-9, 14e-9, EXTRA_P, EXTRA_D, blocks.FRONT_WIDTHS),
+              nets)
+    write_spectra(folder / "noise_vbn.txt", np.full(len(FREQUENCY), 1e-9))
+    write_spectra(folder / "noise_unit.txt", np.full(len(FREQUENCY), 1e-12), np.full(len(FREQUENCY), 1e-12 / 50e-6))
+    lines_log = "rec bias vbn=0.61\nrec copy current=-1.2e-05\n"
+    fronts_log = "\n".join([grant_line("delay_a", True, False), grant_line("delay_b", False, True),
+                            bisection_text(offset)])
+    return lines_log, fronts_log
+
+
+def test_converter_takes_units_from_the_lines_and_skews_from_the_fronts(tmp_path):
+    lines = sample_converter()
+    offset = np.array([-9, -3, 0.5, 2, 4, 7, 12]) * 1e-12
+    converter = blocks.converter(tmp_path, *write_decks(tmp_path, lines, 130e-12, offset))
+    for k in range(tdc.STAGES):
+        assert np.allclose(converter.units[k], lines.units[k], atol=1e-15)
+    assert np.allclose(converter.skew_a, EXTRA_D - EXTRA_P, atol=1e-15)
+    assert np.allclose(converter.skew_b, EXTRA_P - EXTRA_D, atol=1e-15)
+    assert np.allclose(converter.offset, offset, atol=0.4e-12)
+    assert np.allclose(converter.origin["front_units"][1:], 130e-12, rtol=0, atol=1e-15)
+    assert converter.origin["current_a"] == pytest.approx(12e-6)
+
+    # the noise window is the lines' unit, not the fronts' single unit
+    unit, bias = np.full(41, 1e-12), np.full(41, 1e-9)
+    assert converter.jitter / blocks.jitter(unit, bias, FREQUENCY, 12e-6, 50e-6, lines.lsb) == pytest.approx(1, rel=1e-6)
+    assert abs(converter.jitter / blocks.jitter(unit, bias, FREQUENCY, 12e-6, 50e-6, 130e-12) - 1) > 0.05
+
+
+def test_converter_fails_on_a_missing_piece(tmp_path):
+    lines_log, fronts_log = write_decks(tmp_path, sample_converter(), 130e-12, np.zeros(7))
+    with pytest.raises(FigureError, match="noise copy"):
+        blocks.converter(tmp_path, "", fronts_log)
+    with pytest.raises(FigureError, match="grant records of delay_b"):
+        blocks.converter(tmp_path, lines_log, fronts_log.replace("run=delay_b", "run=other"))
+    (tmp_path / "lines.txt").unlink()
+    with pytest.raises(FigureError, match="lines.txt is missing"):
+        blocks.converter(tmp_path, lines_log, fronts_log)
+
+
+def test_decks_split_the_analog_top():
+    lines = blocks.lines_deck("/h.spice", "/n.spice")
+    fronts = blocks.fronts_deck("/h.spice", "/n.spice")
+    # the lines run holds every line of cells/tdc_line.sp, once each, on one reference and bias
+    for width in (32, 16, 8, 4, 2):
+        assert f"tdc_line{width}" in lines and f"tdc_line{width}" not in fronts
+    assert f".include {ROOT}/cells/tdc_line.sp" in lines
+    assert lines.count(" tdc_iref") == 1 and lines.count(" tdc_bias") == 1
+    assert lines.count(" tdc_wait") == 7 and "tdc_rx" not in lines and "noise v(vbn)" in lines
+    # the fronts run has the stages, receivers and MUTEX bisection, one unit a line
+    assert fronts.count("tdc_stage1\n") == 6 and fronts.count(" tdc_stage0") == 1 and "tdc_rx" in fronts
+    assert "rec bracket" in fronts and "noise" not in fronts

@@ -50,6 +50,22 @@ def test_offset_moves_the_sign_threshold():
     assert tdc.convert(converter, [15e-12, 25e-12]).tolist() == [-1, 0]
 
 
+def test_residuals_down_the_stages():
+    # 3.25 LSB: A, then -28.75 (B), 12.75 (A), 4.75 (A), 0.75 (A), -1.25 (B) and 0.25 at stage 0
+    found = tdc.residuals(tdc.ideal(LSB), [3.25 * LSB, -3.25 * LSB])
+    assert np.allclose(found[0, ::-1], np.array([3.25, -28.75, 12.75, 4.75, 0.75, -1.25, 0.25]) * LSB, atol=1e-15)
+    assert np.allclose(found[1, ::-1], np.array([-3.25, -28.75, 12.75, 4.75, 0.75, -1.25, 0.25]) * LSB, atol=1e-15)
+
+
+def test_residuals_take_each_skew_with_its_sign():
+    converter = tdc.ideal(LSB)
+    converter.skew_b[5] = 3e-12
+    converter.skew_a[4] = 2e-12
+    found = tdc.residuals(converter, [3.25 * LSB])[0, ::-1]
+    # stage 5 leads with B, so its skew lowers the next residual; stage 4 leads with A, likewise
+    assert np.allclose(found, np.array([3.25, -28.75, 12.72, 4.70, 0.70, -1.30, 0.30]) * LSB, atol=1e-15)
+
+
 def test_skew_b_is_used_only_when_b_leads():
     converter = tdc.ideal(LSB)
     converter.skew_b[5] = 30e-12
