@@ -8,11 +8,12 @@ the model's agreement and the whole converter at three corners each, the settlin
 corners, the supply current once, and the planted faults again, each with the whole run
 count of its row (the line16 fault reruns all nine model runs).
 
-Every one of those runs simulates the analog top or the whole converter at transistor
-level, with the unit, wait, MUTEX and steer extracted. One accepted time point of the
-analog top costs about 0.1 s of CPU (measured in the tt block run of the model bench,
-on a busy machine), and a line's edges hold the step near 7.5 ps while they run, so a block run
-with all six lines active costs 3 to 5 CPU-minutes.
+Until the one-finger cells and the split benches (the last sections), every one of those
+runs simulated the analog top or the whole converter at transistor level, with the unit,
+wait, MUTEX and steer extracted. One accepted time point of the analog top cost about 0.1 s
+of CPU (measured in the tt block run of the model bench,
+on a busy machine), and a line's edges held the step near 7.5 ps while they ran, so a block
+run with all six lines active cost 3 to 5 CPU-minutes.
 
 CPU time of each bench's ngspice processes, read with ``ps`` every 10 s during the CI run
 of a clean clone of 2026-12-23 (commit 0a58759, 8 cores, all busy):
@@ -340,3 +341,131 @@ were merged) read σ/mean 0.00237 (σ = 14.8 ps), 68 CPU-seconds a run on averag
 0.00284 lies within the sampling error of two independent sets of 30 samples (about 13 %
 each, 19 % for their difference), since the mismatch draw follows the deck and the unit's
 starving device is now one 6 µm finger in place of six 1 µm ones.
+
+Fewer instances: one-finger cells and benches on what they read
+---------------------------------------------------------------
+
+ngspice's memory and CPU follow the number of kit MOSFET instances, about 1 MB each, and
+the sign-off's runs simulated the whole analog top even where a row reads only lines or
+stages. This fourth attempt cut the instances in two ways:
+
+- Every device of the unit, wait, MUTEX and steer is drawn as one finger, so the extracted
+  unit holds 10 MOSFETs in place of 19, the wait 24 in place of 42, and ``tdc_stage8`` 236
+  in place of 398 ("Drawn core").
+- Each bench simulates what its rows read: lsb the six lines ("The lsb bench on its
+  lines"), path63 the receivers and the two tracks ("The path63 bench on its two tracks"),
+  and the model two decks, the lines of the D track on the real reference and bias and the
+  seven stage fronts with one unit in place of each line ("Numpy model", section "Block
+  runs"). convert, agree and supply keep the whole converter with its logic.
+
+Before: every bench as on commit 2636ece (fingered cells). The MOSFETs are those of one
+run's flattened deck (``scripts/run_cost.py count``), the CPU and peak resident memory of
+one tt run under ``/usr/bin/time -v`` on the 8-core machine with other runs beside it, and
+the CPU in all that of the CI run of 7d84ea3, read with ``ps`` (same cells and benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - MOSFETs a run
+     - runs in a sign-off
+     - CPU of one tt run (min)
+     - CPU in all (min)
+     - peak memory (GB)
+   * - lsb
+     - 2 686
+     - 3
+     - 6.5
+     - 21
+     - 2.17
+   * - path63
+     - 2 686
+     - 30
+     - 1.6
+     - 53
+     - 2.17
+   * - model
+     - 2 687
+     - 9, and 9 for the line16 fault
+     - 7.3
+     - 139
+     - 2.18
+   * - agree
+     - 3 500
+     - 3
+     - 22.3
+     - 77
+     - 2.67
+   * - convert
+     - 3 500
+     - 3
+     - 21.9
+     - 75
+     - 2.66
+   * - supply
+     - 3 500
+     - 1
+     - 15.3
+     - 17
+     - 2.66
+   * - settle
+     - 1 587
+     - 3, and 3 for the start-up fault
+     - 2.4
+     - 19
+     - 1.28
+   * - offset
+     - 361 (front deck)
+     - 15 calls
+     - 0.8 for two samples
+     - 10
+     - 0.31
+
+After: the same benches on the one-finger cells, each run alone at tt under ``/usr/bin/time
+-v`` on the 8-core machine with three to seven other runs (the model's figure is one sample,
+a lines and a fronts run; agree and convert also at ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - MOSFETs a run
+     - CPU of one tt run (min)
+     - peak memory (GB)
+   * - lsb
+     - 1 061
+     - 1.8 to 2.5
+     - 0.88
+   * - path63
+     - 1 537
+     - 1.1
+     - 1.26
+   * - model
+     - 1 350 (lines), 1 135 (fronts)
+     - 2.5
+     - 1.11
+   * - agree
+     - 2 519
+     - 18.4 (ss_cold 21.3)
+     - 1.91
+   * - convert
+     - 2 519
+     - 17.3 (ss_cold 15.6)
+     - 1.88
+   * - supply
+     - 2 519
+     - 9.2
+     - 1.88
+   * - settle
+     - 894
+     - 1.0
+     - 0.74
+   * - offset
+     - 307 (front deck)
+     - 0.8 for two samples
+     - not read
+
+supply's figure also holds its shorter deck, which averages four fine and two coarse frames
+after the first in place of five and three, the same to 0.5 µA at tt (368.92 and 258.69 µA
+against 368.88 and 258.21 µA on the fingered cells).
+

@@ -328,3 +328,90 @@ small probes of its own (schematic, tt, ss_cold and ff_hot).
      - ``sizing/iref_corners.txt`` and ``sizing/spread.txt`` rerun on the committed cells,
        pending reasons and documents rewritten.
      - ``signoff sim sizing/spread.toml spread --samples 30``
+
+Review of the landed model, logic and drawn core
+------------------------------------------------
+
+A reviewer with no part in the design read the circuits, benches and sign-off logs of the
+landed converter, ran a clean clone through ``.ci/run`` with an empty HOME, and swept a
+ten-unit chain at the currents that the coarse range would need. The rows below are the
+ones on the cost of sign-off and on the model's agreement. The reviewer's rows on the
+coarse range (R8 to R11, N1 to N3 and N5) are taken up with the coarse range's own work and
+are listed in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - ``.ci/run`` needed 419 CPU-minutes (89.5 minutes on 8 cores, about 3.5 hours on
+       two). Magic extracted every finger as a device, so the unit's 10 devices became 19
+       and the wait's 24 became 42, and the lsb, path63 and model runs simulated the whole
+       analog top (2 658 MOSFETs) though each reads only lines or stages.
+     - blocks landing
+     - Every device of the unit, wait, MUTEX and steer is drawn as one finger (unit 10,
+       wait 24, ``tdc_stage8`` 236 in place of 398), with node M's drain drawn so that the
+       unit's node capacitance, and so its delay, stays where the fingered drawing had it.
+       lsb runs the six lines on the real reference and bias, path63 the receivers and the
+       two tracks with the steers held on A, and the model one deck of the D track's
+       lines and one of the stage fronts.
+     - ``.ci/run`` prints every ngspice run's CPU, peak memory and MOSFET count
+       (``scripts/run_cost.py``); "Cost of a sign-off run"
+   * - R13
+     - Each whole-converter run held 2.6 GB from its first time point, and eight of them
+       at once filled the 24 GB machine, so the kernel killed agree's ss_cold run and a
+       commit whose own run had passed failed CI.
+     - blocks landing
+     - Fewer MOSFET instances in every run (R12). The whole converter with its logic now
+       holds 1.88 GB (convert and supply at tt), path63 1.26 GB, lsb 0.88 GB.
+     - the per-run table of ``.ci/run``, its largest run
+   * - R14
+     - model_agreement read 1 LSB at ss_cold, its limit: +35, +43, +51 and +59 read one
+       code further out in the CI run of 7d84ea3. The block frames that gave the model its
+       units were the first frames after the operating point, where RST's edges have not
+       yet brought VBN to its running level (4 mV low in frame 0 at ss_cold).
+     - model_agreement at the next small change
+     - agree runs three conversions before its block frames, in the same transient as the
+       sixteen conversions, so VBN at the block frames lies within the conversions' range
+       (968.14 mV against 966.84 to 968.42 mV at ss_cold), and it prints each input's
+       transistor-minus-model time at every stage and line (``residuals.csv``). The model
+       bench's block runs are split in two decks, neither of which holds the whole analog
+       top: the lines of the D track with their A waits, MUTEXes and steers on the real
+       reference and bias, and the stage fronts with one unit in place of each line.
+     - ``agree`` at every corner: 0 LSB at tt and ss_cold (one-finger extracted cells),
+       the residuals in "Numpy model", section "Agreement with the transistors"
+
+Review of the changed plan
+--------------------------
+
+A second review read the specification, the lock and the plan as changed by R8 to R14. Its
+row on the cost of sign-off is below; its rows on the coarse range (N1 to N3 and N5) are
+taken up with the coarse range's own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N4
+     - The CI budget counted the benches only: 200 CPU-minutes and 45 minutes on 8 cores
+       leave about 20 minutes that do not spread over cores, so two cores need about 120
+       minutes, CI's whole limit, before the build, the layout checks and the faults'
+       reruns.
+     - high, blocks landing
+     - The budget is the whole ``.ci/run``: about 160 CPU-minutes with the build, both
+       configurations and the faults, every ngspice run under 20 CPU-minutes and 2 GB, and
+       one clean-clone run pinned to two cores (``taskset -c 0,1``), which must end within
+       105 minutes. ``.ci/run`` prints its wall time with the core count, the CPU time of
+       all its children, and a table of every bench's runs.
+     - the two-core clean-clone run in "Cost of a sign-off run"; ``ci-time`` in
+       ``signoff/pending`` while it misses

@@ -301,10 +301,10 @@ These cost a run each while the benches were written.
 
 * In ngspice's control language ``>`` redirects output, so ``let x = a > b`` compares
   nothing and leaves ``x`` unset. Comparisons use ``gt`` and ``lt``.
-* KLU has no noise analysis (``doAnalyses: operation not supported``), so the block deck
+* KLU has no noise analysis (``doAnalyses: operation not supported``), so the lines deck
   switches to ``option sparse`` for its noise runs and back to ``option klu`` after them.
 * A ``.save`` line in the netlist leaves a noise analysis with nothing to store (``no data
-  saved for Noise analysis``). The block deck saves its nets with a ``save`` command after
+  saved for Noise analysis``). The lines deck saves its nets with a ``save`` command after
   the noise runs instead.
 * ``destroy all`` also removes vectors made with ``let`` after an analysis, so a value that
   must outlive its plot (the B run's input, the loaded code-centre inputs) is kept in a
