@@ -210,6 +210,12 @@ CPU of all three samples, memory the largest run):
      - 98.18 to 98.44
      - 457
      - 1.11
+   * - ss_cold, whole top
+     - 0.344 to 0.477
+     - 0.498 to 0.524
+     - 162.26 to 163.46
+     - 1 010
+     - 1.40
    * - ss_cold, split
      - 0.275 to 0.484
      - 0.192 to 0.392
@@ -225,6 +231,22 @@ CPU of all three samples, memory the largest run):
 
 The line16 fault (its patch applied to a copy) read dnl_lsb 2.32 to 2.55 at tt with the
 split, against 0.5, in 453 CPU-seconds for its three samples.
+
+The largest DNL is 0.484 LSB (ss_cold, sample 3), against 0.293 LSB over the nine samples of
+the CI run of 7d84ea3 on the fingered cells. The whole-top deck on the one-finger cells
+reads 0.477 LSB at ss_cold, so the rise comes with the cells, not with the split; each deck
+draws its own samples, so the two agree only as spreads. The units' spread did not rise
+(0.73 to 1.21 % over the nine split samples, 0.83 to 1.30 % over the six whole-top ones,
+against 0.97 to 1.60 % before). In these samples the units alone (skews and offsets set to
+zero in the model) give a DNL of 0.42 to 0.58 LSB, and the common part of the stage skews
+brings it down; where the rest of the rise comes from was not traced. The whole-top deck's
+INL of 0.524 LSB at ss_cold would miss the INL row (0.5); the split reads 0.392 there.
+Without mismatch (``--samples 0``, whole top on commit 54ff1f4 and split on a8fecd2, both
+with the one-finger cells) the two decks read the same to within their numerical error:
+DNL 0.0252 and 0.0210 LSB, INL 0.0249 and 0.0283 LSB, LSB 98.129 and 98.175 ps at tt;
+DNL 0.0160 and 0.0191 LSB, INL 0.0192 and 0.0210 LSB, LSB 162.24 and 162.29 ps at ss_cold.
+So neither deck carries a systematic INL, and the two INL figures with mismatch differ by
+their draws.
 
 Jitter
 ------

@@ -56,8 +56,9 @@ def read_process(pid, proc=Path("/proc")):
             return None
         started, cpu = parse_stat((base / "stat").read_text())
         status = (base / "status").read_text()
-        # a process that has exited but is not yet reaped has no memory lines left
-        if re.search(r"^State:\s+[ZX]", status, re.MULTILINE):
+        # a process that has exited but is not yet reaped has no memory lines left, and one
+        # that is exiting loses them, all at once, before its state turns to Z
+        if re.search(r"^State:\s+[ZX]", status, re.MULTILINE) or not re.search(r"^Vm", status, re.MULTILINE):
             return None
         peak = parse_peak(status)
         folder = os.readlink(base / "cwd")

@@ -1,5 +1,8 @@
 import io
+import os
+import signal
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -148,12 +151,32 @@ def test_running_process_is_read(tmp_path):
     assert (found["deck"], found["peak_kb"], found["folder"]) == ("run.sp", 2650000, str(tmp_path))
 
 
-def test_exited_process_is_skipped_and_a_live_one_without_peak_fails(tmp_path):
+def test_exited_and_exiting_processes_are_skipped_and_a_live_one_without_peak_fails(tmp_path):
     fake_process(tmp_path, 1, "Name:\tngspice\nState:\tZ (zombie)\n")
     assert run_cost.read_process(1, tmp_path) is None
-    fake_process(tmp_path, 2, "Name:\tngspice\nState:\tR (running)\n")
+    # an exiting process has dropped every memory line while its state still reads R
+    fake_process(tmp_path, 2, "Name:\tngspice\nState:\tR (running)\nThreads:\t1\n")
+    assert run_cost.read_process(2, tmp_path) is None
+    fake_process(tmp_path, 3, "Name:\tngspice\nState:\tR (running)\nVmPeak:\t 2800000 kB\nVmRSS:\t 2600000 kB\n")
     with pytest.raises(CostError, match="VmHWM"):
-        run_cost.read_process(2, tmp_path)
+        run_cost.read_process(3, tmp_path)
+
+
+def test_watch_outlives_an_exiting_process(tmp_path):
+    proc = tmp_path / "proc"
+    fake_process(proc, 7, (CASES / "status.txt").read_text())
+    fake_process(proc, 8, "Name:\tngspice\nState:\tR (running)\n")
+    out = tmp_path / "runs.csv"
+    # .ci/run stops the watcher with SIGTERM, so the test sends one to its own process
+    before = signal.getsignal(signal.SIGTERM), signal.getsignal(signal.SIGINT)
+    threading.Timer(0.3, lambda: os.kill(os.getpid(), signal.SIGTERM)).start()
+    try:
+        run_cost.watch(out, 0.05, proc)
+    finally:
+        signal.signal(signal.SIGTERM, before[0])
+        signal.signal(signal.SIGINT, before[1])
+    rows = run_cost.read_rows(out)
+    assert [row["pid"] for row in rows] == ["7"]
 
 
 def test_include_from_the_project_root():
