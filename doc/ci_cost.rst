@@ -469,3 +469,168 @@ supply's figure also holds its shorter deck, which averages four fine and two co
 after the first in place of five and three, the same to 0.5 µA at tt (368.92 and 258.69 µA
 against 368.88 and 258.21 µA on the fingered cells).
 
+The two-core run
+----------------
+
+``.ci/run`` on a clean clone of commit a8fecd2, with an empty HOME and pinned to two cores
+(``taskset -c 0,1 bash .ci/run``, so that nproc reads 2), on 2026-12-24: it took 134
+minutes from its start to its end, apt and pip included, against the 105 of the budget and
+CI's 120. ``signoff/core.toml`` ended in SIGNOFF PASS and ``signoff/tdc.toml`` in SIGNOFF
+OPEN: 17 of 20 rows met, the three that failed (lsb_coarse_typ, lsb_coarse_corners at
+ff_hot and function_corners at ff_hot) on the pending list, and all three planted faults
+caught in 1 552 s (the line16 unit at a DNL of 1.76 to 3.35 LSB, the inverted XOR term with
+8 030 failed checks, the dropped start-up kick with no settling figure at two corners).
+Every row that was met in the run of 7d84ea3 was met again; the README's results give each
+figure before and after.
+
+The run ended with status 1 all the same. The run-cost watcher had stopped at the start of
+the tests, on an ngspice process that was exiting: its status had lost every memory line
+while its state still read R, and the watcher took that for a garbled record. So the run
+printed no table of its runs and no CPU total. The watcher now skips such a process
+(commit e0f3197), and ``.ci/run`` says when the watcher stopped early.
+
+The time of each bench in that run, from each run folder's files (the deck written at the
+start to the last file written), with one run a core, so that it is close to the run's CPU:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes in all
+   * - agree
+     - 3
+     - 60.4 (20.1 a run)
+   * - convert
+     - 3
+     - 51.2
+   * - path63
+     - 30
+     - 41.1
+   * - model
+     - 9, and 9 for the line16 fault
+     - 26.3, and 25.8
+   * - supply
+     - 1
+     - 7.8
+   * - offset
+     - 15 calls
+     - 7.0
+   * - lsb
+     - 3
+     - 5.6
+   * - settle
+     - 3, and 3 for the start-up fault
+     - 2.9, and 4.1
+   * - stage8 (core)
+     - 1
+     - 0.1
+
+The runs come to about 232 minutes. Two cores would need 116 minutes for them if both were
+busy throughout, but at each of four looks with ``ps`` between 02:52 and the end (about 37
+minutes), only one ngspice run was alive: convert at ff_hot, the last run of the spec
+check, and then runs of the line16 fault's model reruns.
+
+The same work on all 8 cores: ``.ci/run`` on a clean clone of commit e0f3197 (the watcher
+mended, nothing else changed that a bench reads), with an empty HOME, passed in 3 751 s
+(62.5 minutes) on 2026-12-24. Both configurations read every figure as the two-core run
+did, and caught the same faults. Its table of runs, read from ``/proc`` every 2 s by
+``scripts/run_cost.py``, with up to eight ngspice runs at once, each of which then takes
+more CPU than with fewer beside it (agree took 18.4 CPU-minutes at tt under ``/usr/bin/time``
+with four other runs beside it, and 24.5 to 29.3 here):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - MOSFETs a run
+     - CPU-minutes a run
+     - CPU-minutes in all
+     - peak memory (MB)
+   * - stage8 (core)
+     - 1
+     - 411
+     - 0.1
+     - 0.1
+     - 362
+   * - agree
+     - 3
+     - 2 519
+     - 24.5 to 29.3
+     - 80.3
+     - 1 858
+   * - convert
+     - 3
+     - 2 519
+     - 21.9 to 23.8
+     - 68.1
+     - 1 836
+   * - lsb
+     - 3
+     - 1 061
+     - 1.9 to 2.3
+     - 6.1
+     - 857
+   * - model
+     - 18, a lines and a fronts run for each of 9 samples
+     - 1 350, 1 135
+     - 1.2 to 3.1
+     - 38.3
+     - 1 085
+   * - model, line16 fault
+     - 18
+     - not counted: the decks include the fault's copy of the project, which was gone
+     - 1.2 to 3.0
+     - 35.6
+     - 1 087
+   * - offset
+     - 173
+     - 307, 223
+     - under 0.1
+     - 3.9
+     - 262
+   * - path63
+     - 30
+     - 1 537
+     - 1.3 to 1.9
+     - 49.9
+     - 1 231
+   * - settle
+     - 3
+     - 894
+     - 1.2 to 1.4
+     - 4.1
+     - 720
+   * - settle, start-up fault
+     - 3
+     - 893
+     - 1.2 to 1.7
+     - 4.1
+     - 719
+   * - supply
+     - 1
+     - 2 519
+     - 10.3
+     - 10.3
+     - 1 836
+
+The ngspice runs took 300.8 CPU-minutes in all. The line that ``.ci/run`` prints for the
+CPU of all its children read 0.0 minutes, because ``times`` ran in a pipeline's subshell,
+which has waited for no process; it now writes to a file in the script's own shell, and
+those lines alone read a child's 3 s of CPU as 0.1 minutes, but no whole CI run has printed
+the mended line yet.
+
+Against the budget: every ngspice run is under 2 GB (largest 1.86 GB, agree), against 2.67
+GB before. The whole run is not within 160 CPU-minutes: about 232 minutes of runs on two
+cores, and agree's runs take about 20 CPU-minutes alone and 24 to 29 on a busy machine,
+against 20. The two-core run took 134 minutes against 105. The three whole-converter
+benches (convert, agree, supply) now take 159 of the 301 CPU-minutes on the busy machine
+and about 120 of the 232 on two cores; the one-finger cells cut each of their runs by about
+a fifth (convert at tt 1 316 to 1 039 CPU-seconds alone), and no split can shorten them,
+since their rows read the whole converter with its logic (2 519 MOSFETs, against 1 706 in
+the analog top of the model's old deck, so the logic and its pins hold about 810). What is left untried: moving each unit's reset
+inverter to the line (154 MOSFETs), a shorter wait, and a looser time step in the
+whole-converter decks, each against its numerical error. ``ci-time`` stays on the pending
+list with this figure.
+

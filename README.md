@@ -68,56 +68,68 @@ left out of the drawing, is caught by LVS. The picture below is drawn from
 
 ## Results
 
-The figures below come from the CI run of a clean clone of commit 7d84ea3 recorded further
-down (`signoff run signoff/tdc.toml`, 2026-12-23). In every transistor run the unit, wait, MUTEX and steer simulate from their
-extracted layouts, and the receivers, the reference, the bias and the logic from their
-schematics and the kit's cell netlists. The linearity and jitter rows come from the numpy
-model (`model/tdc.py`, `doc/model.rst`), whose unit delays, stage skews and MUTEX offsets
-are measured by block runs of those circuits at the same corner and mismatch sample. The
-datasheet, `doc/datasheet.md`, gives every row at every corner.
+The figures below come from the CI run of a clean clone of commit a8fecd2 pinned to two
+cores, recorded further down (`signoff run signoff/tdc.toml`, 2026-12-24). In every
+transistor run the unit, wait, MUTEX and steer simulate from their extracted layouts, each
+device drawn as one finger, and the receivers, the reference, the bias and the logic from
+their schematics and the kit's cell netlists. The linearity and jitter rows come from the
+numpy model (`model/tdc.py`, `doc/model.rst`), whose unit delays, stage skews and MUTEX
+offsets are measured by block runs of those circuits at the same corner and mismatch
+sample: one run of the lines of the D track on the real reference and bias, and one of the
+seven stage fronts. The datasheet, `doc/datasheet.md`, gives every row at every corner
+from the same run (`make datasheet COMMIT=a8fecd2` in that clone).
 
 | row | figure | limit | status |
 |---|---|---|---|
-| LSB, fine, tt | 98.2 ps | 90 to 110 ps | met, extracted core |
-| LSB, coarse, tt | 200.6 ps | 360 to 440 ps | missed |
-| LSB, fine, every corner | 65.8 (ff_hot) to 174.4 ps (ss_cold) | 50 to 200 ps | met |
-| LSB, coarse, every corner | 108.1 (ff_hot) to 469.8 ps (ss_cold) | 200 to 800 ps | missed at ff_hot |
-| zero-input offset, 5 samples at each corner | at most 0.091 LSB (ss_cold) | ≤ 0.5 LSB | met, extracted core |
-| 63-unit path sigma/mean, tt, 30 samples | 0.00284 | ≤ 0.00397 | met |
-| DNL, fine, 3 samples at each corner | at most 0.293 LSB (ss_cold) | ≤ 0.5 LSB | met, model |
+| LSB, fine, tt | 98.4 ps | 90 to 110 ps | met, extracted core |
+| LSB, coarse, tt | 195.0 ps | 360 to 440 ps | missed |
+| LSB, fine, every corner | 68.2 (ff_hot) to 162.4 ps (ss_cold) | 50 to 200 ps | met |
+| LSB, coarse, every corner | 112.2 (ff_hot) to 394.2 ps (ss_cold) | 200 to 800 ps | missed at ff_hot |
+| zero-input offset, 5 samples at each corner | at most 0.137 LSB (ss_cold) | ≤ 0.5 LSB | met, extracted core |
+| 63-unit path sigma/mean, tt, 30 samples | 0.00237 | ≤ 0.00397 | met |
+| DNL, fine, 3 samples at each corner | at most 0.484 LSB (ss_cold) | ≤ 0.5 LSB | met, model |
 | missing codes, 3 samples at each corner | 0 | 0 | met, model |
-| INL, fine, 3 samples at each corner (stretch) | at most 0.477 LSB (ff_hot) | ≤ 0.5 LSB | met, model |
-| rms jitter of the longest path (stretch, an estimate from `.noise`) | at most 0.020 LSB (ss_cold) | ≤ 0.2 LSB | met, model |
-| model against transistors, 16 code-centre inputs at each corner | 0 LSB at tt and ff_hot, 1 LSB at ss_cold | ≤ 1 LSB | met |
-| settling after power-up, worst corner | 0.050 % (ss_cold) | ≤ 2 % | met |
+| INL, fine, 3 samples at each corner (stretch) | at most 0.392 LSB (ss_cold) | ≤ 0.5 LSB | met, model |
+| rms jitter of the longest path (stretch, an estimate from `.noise`) | at most 0.021 LSB (ss_cold) | ≤ 0.2 LSB | met, model |
+| model against transistors, 16 code-centre inputs at each corner | 0 LSB at every corner | ≤ 1 LSB | met |
+| settling after power-up, worst corner | 0.049 % (ss_cold) | ≤ 2 % | met |
 | settling after a range change, worst corner | 0.007 % (ss_cold) | ≤ 2 % | met |
-| supply current, fine, tt | 368.9 µA | ≤ 450 µA | met |
-| supply current, coarse, tt | 258.2 µA | ≤ 450 µA | met |
-| whole converter, worst code off the line, tt | 1.01 LSB | ≤ 1 LSB | missed |
-| whole converter, worst code off the line, every corner | 64 LSB (ss_cold), 17.4 LSB (ff_hot) | ≤ 1 LSB | missed |
-| logic bench in Icarus: failed checks, unknown outputs after reset | 0 of 45 452, 0 (946 frames) | 0, 0 | met |
+| supply current, fine, tt | 377.8 µA | ≤ 450 µA | met |
+| supply current, coarse, tt | 262.2 µA | ≤ 450 µA | met |
+| whole converter, worst code off the line, tt | 0.35 LSB | ≤ 1 LSB | met |
+| whole converter, worst code off the line, every corner | 0.41 LSB (ss_cold), 15.0 LSB (ff_hot) | ≤ 1 LSB | missed at ff_hot |
+| logic bench in Icarus: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | met |
 | routed logic: setup slack (slow), hold slack (fast), routing violations | 0.823 ns, 0.155 ns, 0 | ≥ 0, ≥ 0, 0 | met |
 
-At ss_cold every conversion is right except STOP leading by 25.4 ns in the coarse range,
-which needs a coarse LSB of at most 403 ps for −64 against 470 ps there. At ff_hot the
-coarse LSB of 108 ps saturates the ±11.6 ns coarse inputs. Both follow from the coarse
-LSB. At tt the fine range lies within 0.32 LSB of its line, and the 1.01 LSB comes from the
-coarse frame at −4.6 ns, which lies 0.8 to 1.0 LSB off the coarse line, most likely because parts of
-each stage's delay do not scale with the coarse range's quarter current (unit-fixed-part;
-not traced frame by frame). Another frame, at +3.4 ns, sits
-near a code threshold and flips with as little as the naming of the logic's netlist, which
-moves the fitted line; the same circuits read 0.82 LSB in an earlier run
-(`doc/coarse_start.rst`).
+Against the CI run of 7d84ea3, on the fingered cells with the whole analog top in the
+lsb, path63 and model runs: the fine LSB moved from 98.2 to 98.4 ps at tt, from 174.4 to
+162.4 ps at ss_cold and from 65.8 to 68.2 ps at ff_hot; the coarse LSB from 200.6 to
+195.0 ps at tt; the largest offset from 0.091 to 0.137 LSB; path63 from 0.00284 to
+0.00237; the largest DNL from 0.293 to 0.484 LSB and the largest INL from 0.477 to 0.392
+LSB; agree at ss_cold from 1 to 0 LSB; the supply currents from 368.9 and 258.2 µA to
+377.8 and 262.2 µA; and the whole converter from 1.01 to 0.35 LSB at tt and from 64 to
+0.41 LSB at ss_cold. The DNL's rise comes with the one-finger cells, not with the split
+model bench: the whole-top deck on the same cells reads up to 0.477 LSB at ss_cold
+(`doc/model.rst`, "Block runs"); its cause is not traced.
 
-The model and the transistors give the same code at all sixteen inputs at tt and ff_hot.
-At ss_cold the transistors read one code further out at four inputs (+35, +43, +51 and +59
-read +36, +44, +52 and +60), which is the row's limit of 1 LSB; in the run of 0a58759 the
-four were +43, +51, +59 and −36.
+At ff_hot the coarse LSB of 112 ps saturates the ±11.6 ns coarse inputs, which follows from
+the coarse LSB. At tt both ranges now lie within 0.35 LSB of their lines. The coarse frame
+at −4.6 ns that read 0.8 to 1.0 LSB off the coarse line with the fingered cells was not
+traced frame by frame, so why it moved is not known (`doc/coarse_start.rst`).
 
-Other figures: the step on VBN during a full-scale path is 2.3 mV at tt and 1.6 mV at
-ss_cold, over its 1 mV budget (`make kick`, `doc/bias_kick.rst`, extracted leaf cells);
-the stage's grant margin is 1.75 and its D − P skew within 0.9 ps at ss_cold with the
-extracted cells (`make timing`, `doc/stage_timing.rst`); and the crossings of the corner
+The model and the transistors give the same code at all sixteen inputs at every corner.
+agree now runs three conversions before its block frames, so that VBN has reached its
+running level, and prints each input's transistor-minus-model time at every stage and
+line (`doc/model.rst`, "Agreement with the transistors"). With the block frames first, as
+in the run of 7d84ea3, four inputs at ss_cold read one code further out (+35, +43, +51 and
++59 read +36, +44, +52 and +60).
+
+Other figures: the step on VBN during a full-scale path is 0.92 mV fine and 1.47 mV coarse
+at tt, and 0.69 and 1.05 mV at ss_cold, against its 1 mV budget (`make kick`,
+`doc/bias_kick.rst`, one-finger extracted leaf cells);
+the stage's grant margin is 1.82 and its D − P skew within 1 ps at ss_cold with the
+one-finger extracted cells (`make timing`; `doc/stage_timing.rst` holds the fingered
+cells' run, 1.75 and 0.9 ps); and the crossings of the corner
 ranges are in `doc/crossings.rst` (`make crossings`, extracted leaf cells).
 
 The plot below is `make sim` at tt, a fine-range sweep of the whole converter with its
@@ -207,47 +219,49 @@ packages it uses, and then runs `make test`. It needs ngspice, Yosys, Icarus Ver
 OpenROAD and `signoff` on the path, the SKY130 kit under `$PDK_ROOT` and the OpenROAD
 flow scripts under `$FLOW_HOME` (by default `/opt/pdk` and `/opt/orfs/flow`).
 
-Each bench's CPU time below is the CPU time of its ngspice processes, read with `ps` every
-10 s during the CI run of a clean clone of 2026-12-23 (commit 7d84ea3), with all 8 cores
-busy, one ngspice thread a run; on a quiet machine they read lower. The offset bench's is
-the time from the first to the last file of each call, one thread each. The time-step,
-solver and bypass settings behind these figures, and what each moves, are in
-`doc/ci_cost.rst`.
+`.ci/run` prints, after the tests, a table of every bench's ngspice runs: the MOSFET
+instances of one run, the number of runs, their CPU and their largest resident memory,
+read from `/proc` every 2 s (`scripts/run_cost.py`), and then its wall time with the core
+count and the CPU time of all its children. The budget is the whole run within 160
+CPU-minutes and 105 minutes on two cores, with every ngspice run under 20 CPU-minutes and
+2 GB (`doc/ci_cost.rst`).
 
-| bench | CPU time | runs in a sign-off |
-|---|---|---|
-| lsb | 6.7 to 7.9 min a corner | tt, ss_cold, ff_hot |
-| path63 | 1.6 to 2.0 min a sample | tt, 30 samples |
-| offset | 0.5 to 0.8 min a call, 10 min in all | tt, ss_cold, ff_hot, 5 samples each |
-| model | 7.0 to 8.5 min a sample | 3 samples at tt, ss_cold and ff_hot, and again for the line16 fault |
-| agree | 23.9 to 27.5 min a corner | tt, ss_cold, ff_hot |
-| settle | 3.2 to 3.4 min a corner | tt, ss_cold, ff_hot, and again for the start-up fault (2.3 to 3.4 min a corner) |
-| supply | 17.4 min | tt |
-| convert | 24.3 to 26.2 min a corner | tt, ss_cold, ff_hot |
-| ctrl_bench, ctrl_flow | under a minute of OpenROAD; Icarus not read | once, and ctrl_bench again for the XOR fault |
-| stage8 (core) | under a minute | tt, with DRC, LVS and extraction of the core |
+`.ci/run` on a clean clone of commit a8fecd2 with an empty HOME, pinned to two cores
+(`taskset -c 0,1 bash .ci/run`), took 134 minutes on 2026-12-24 against the 105 of the
+budget. `signoff/core.toml` ended in SIGNOFF PASS and `signoff/tdc.toml` in SIGNOFF OPEN:
+every failing row of its spec check is on the pending list, and its faults check caught all
+three planted faults (the line16 unit at a DNL of 1.76 to 3.35 LSB against 0.5, the inverted
+XOR term with 8 030 failed checks, the dropped start-up kick with no settling figure at two
+of three corners). That run itself ended with status 1, because its run-cost watcher had
+stopped early on an exiting ngspice process, so it printed no run table. With the watcher
+mended, a clean clone of commit e0f3197 with an empty HOME passed `.ci/run` on all 8 cores
+in 62.5 minutes (3 751 s), with the same verdicts, the same caught faults and every
+figure of both configurations the same. Its table of runs, with up
+to eight ngspice runs at once, each of which then takes more CPU than on a quiet machine:
 
-Since that run the lsb bench simulates only the six lines of the path, each driven by its
-stage's A wait and loaded by its output unit and the next stage's wait, on the real
-reference and bias with the converter's other units idle (1 880 MOSFETs in place of the
-analog top's 2 658), and reads 2.7 to 3.0 CPU-minutes a corner on a busy machine ("Cost
-of a sign-off run", section "The lsb bench on its lines"). The path63 bench likewise
-simulates only the receivers and the two tracks of the path, each steer held on the A grant
-by inverters in place of its MUTEX (1 537 MOSFETs with the one-finger cells), in about 68
-CPU-seconds a sample and 1.26 GB. Its 30 samples at tt read 0.00237
-("Cost of a sign-off run", section "The path63 bench on its two tracks").
+| bench | runs | MOSFETs a run | CPU-minutes a run | CPU-minutes in all | peak MB |
+|---|---|---|---|---|---|
+| stage8 (core) | 1 | 411 | 0.1 | 0.1 | 362 |
+| agree | 3 | 2 519 | 24.5 to 29.3 | 80.3 | 1 858 |
+| convert | 3 | 2 519 | 21.9 to 23.8 | 68.1 | 1 836 |
+| lsb | 3 | 1 061 | 1.9 to 2.3 | 6.1 | 857 |
+| model | 18 (a lines and a fronts run for each of 9 samples) | 1 350, 1 135 | 1.2 to 3.1 | 38.3 | 1 085 |
+| model, line16 fault | 18 | not counted (the fault's copy was gone) | 1.2 to 3.0 | 35.6 | 1 087 |
+| offset | 173 | 307, 223 | under 0.1 | 3.9 | 262 |
+| path63 | 30 | 1 537 | 1.3 to 1.9 | 49.9 | 1 231 |
+| settle | 3 | 894 | 1.2 to 1.4 | 4.1 | 720 |
+| settle, start-up fault | 3 | 893 | 1.2 to 1.7 | 4.1 | 719 |
+| supply | 1 | 2 519 | 10.3 | 10.3 | 1 836 |
 
-`.ci/run` on a clean clone of commit 7d84ea3 with an empty HOME took 89.5 minutes of wall
-time on 8 cores and 419 CPU minutes, synthesis, tests and both sign-offs included, against
-an aim of 60 minutes and 200 CPU minutes (`ci-time` on the pending list,
-`doc/ci_cost.rst`); the run of commit 0a58759 before the settings took 105 minutes and 564
-CPU minutes. `signoff/core.toml` ended in SIGNOFF PASS and `signoff/tdc.toml` in SIGNOFF
-OPEN: every failing row of its spec check is on the pending list, and its faults check
-caught all three planted faults in 2400 s: the line16 unit (DNL 1.66 to 3.08 LSB against
-0.5), the inverted XOR term (8030 failed checks) and the dropped start-up kick (no settling
-figure at 2 of 3 corners). Against the run of 0a58759 the path63 row moved from 0.00283 to 0.00284,
-the largest DNL from 0.294 to 0.293 LSB and the coarse supply current from 258.3 to 258.2
-µA; every other row's worst figure read the same to the digits shown.
+Its ngspice runs took 300.8 CPU-minutes in all, the longest 29.3 (agree) and the largest
+1.86 GB (agree). Its line for the CPU of all its children read 0.0 minutes, since `times`
+ran in a pipeline's subshell. That line is mended, and the mended lines alone read a child's
+3 s of CPU as 0.1 minutes, but no whole CI run has printed it since. On
+the two-core run, one run a core, the runs' own times came to about 232 minutes, agree's
+about 20 a run. Every run is now under 2 GB, but the whole stays above the 160 CPU-minutes
+and the 105 minutes of the budget (`ci-time` on the pending list), and the three
+whole-converter benches, which the one-finger cells cut by a fifth but no bench split can
+shorten, take about half of it (`doc/ci_cost.rst`).
 
 ## Layout of the repository
 
