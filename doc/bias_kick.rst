@@ -64,5 +64,5 @@ recorded for it at ss_cold (1.63 and 2.60 mV), which was not traced.
 
 The figures come from runs of ``make kick`` (``signoff sim signoff/tdc.toml kick --corner
 C``), with the core's leaf cells extracted and the reference and bias from the schematic;
-the one-finger figures are from main after the one-finger cells and the split model bench
-were merged. ff_hot was not run. The four 30 × 30 µm MIM capacitors and the units' own gates hold VBN.
+the one-finger figures are from commit 54ff1f4 (one-finger cells; the kick bench is the
+same on later commits). ff_hot was not run. The four 30 × 30 µm MIM capacitors and the units' own gates hold VBN.

@@ -368,7 +368,9 @@ are listed in ``signoff/pending`` until then.
        commit whose own run had passed failed CI.
      - blocks landing
      - Fewer MOSFET instances in every run (R12). The whole converter with its logic now
-       holds 1.88 GB (convert and supply at tt), path63 1.26 GB, lsb 0.88 GB.
+       holds 1.88 GB (convert and supply at tt), path63 1.26 GB, lsb 0.88 GB, each run
+       alone under ``/usr/bin/time``; in the CI run of e0f3197 no run held more than
+       1.86 GB.
      - the per-run table of ``.ci/run``, its largest run
    * - R14
      - model_agreement read 1 LSB at ss_cold, its limit: +35, +43, +51 and +59 read one

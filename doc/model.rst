@@ -282,6 +282,12 @@ frames were the first frames of the run, as in the landed bench, at ss_cold the 
 of 7d84ea3), which a gain difference of about 1 % between block frames and conversions
 explains; the old bench did not print the residuals that would show it directly.
 
+The sixteen conversions run in a transient of their own, which starts again from an
+operating point, so their first frames again see VBN below its running level: at ss_cold
+VBN read 966.84 mV as START rose in frame 0 and 968.0 to 968.4 mV from the fourth frame on.
+The smallest codes run first so that this costs least (about 0.3 % of a code of ±3 in frame
+0); conversions that resume the block frames' transient would remove it, and are not built.
+
 For every input the bench writes ``residuals.csv`` and prints the same table: the
 transistor minus model t_B − t_A at the inputs of stages 6 to 0, the transistor minus model
 delay of lines 32 to 1, and VBN as START rises. With the one-finger extracted cells

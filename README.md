@@ -127,9 +127,9 @@ in the run of 7d84ea3, four inputs at ss_cold read one code further out (+35, +4
 Other figures: the step on VBN during a full-scale path is 0.92 mV fine and 1.47 mV coarse
 at tt, and 0.69 and 1.05 mV at ss_cold, against its 1 mV budget (`make kick`,
 `doc/bias_kick.rst`, one-finger extracted leaf cells);
-the stage's grant margin is 1.82 and its D − P skew within 1 ps at ss_cold with the
-one-finger extracted cells (`make timing`; `doc/stage_timing.rst` holds the fingered
-cells' run, 1.75 and 0.9 ps); and the crossings of the corner
+the stage's grant margin is 1.82 and its D − P skew within 0.99 ps at ss_cold with the
+one-finger extracted cells (`make timing` on commit c7ebd33; `doc/stage_timing.rst` holds
+the fingered cells' run, 1.75 and 0.9 ps); and the crossings of the corner
 ranges are in `doc/crossings.rst` (`make crossings`, extracted leaf cells).
 
 The plot below is `make sim` at tt, a fine-range sweep of the whole converter with its
