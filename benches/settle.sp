@@ -1,14 +1,17 @@
-starving current after power-up and after a range change
+starving current after power-up, after a supply outage and after a range change
 * KLU: at tt the run costs 19 % less CPU than with the default solver, and both figures read
 * the same to five digits (doc/ci_cost.rst)
 .option reltol=1e-4 klu
 .param tramp=1u vstart=0 rfrom=0 rto=0 tswitch=1
+.param tdown=2 tedge=1u tlow=1u
 
 * supply, drain bias of the replica, and RANGE through 500 ohm with a 100 ps edge
-* The DC values set the live operating point, the PWLs the transients.
-VDD VDD 0 DC {vdd} PWL(0 {vstart*vdd} {tramp} {vdd})
-VDN DN 0 DC {vdd/2} PWL(0 {vstart*vdd/2} {tramp} {vdd/2})
-VRNG RNGS 0 DC {rto*vdd} PWL(0 {rfrom*vstart*vdd} {tramp} {rfrom*vdd} {tswitch} {rfrom*vdd} {tswitch+100p} {rto*vdd})
+* The DC values set the live operating point, the PWLs the transients. An outage takes the
+* supply to 0 V at tdown and back after tlow, with edges of tedge; RANGE follows the supply.
+VDD VDD 0 DC {vdd} PWL(0 {vstart*vdd} {tramp} {vdd} {tdown} {vdd} {tdown+tedge} 0 {tdown+tedge+tlow} 0 {tdown+2*tedge+tlow} {vdd})
+VDN DN 0 DC {vdd/2} PWL(0 {vstart*vdd/2} {tramp} {vdd/2} {tdown} {vdd/2} {tdown+tedge} 0 {tdown+tedge+tlow} 0 {tdown+2*tedge+tlow} {vdd/2})
+VRNG RNGS 0 DC {rto*vdd} PWL(0 {rfrom*vstart*vdd} {tramp} {rfrom*vdd} {tswitch} {rfrom*vdd} {tswitch+100p} {rto*vdd}
++ {tdown} {rto*vdd} {tdown+tedge} 0 {tdown+tedge+tlow} 0 {tdown+2*tedge+tlow} {rto*vdd})
 RRNG RNGS RANGE 500
 
 * reference and bias
@@ -129,13 +132,16 @@ foreach r 0 1
   set live_n = "$&live_n"
   destroy all
 
-  * power-up on a 1 us and a 50 us ramp, then a change into range r
-  foreach case 0 1 2
+  * power-up on a 1 us and a 50 us ramp, a change into range r, and a 1 us outage at 0 V
+  * with 1 us and with 10 ns edges
+  foreach case 0 1 2 3 4
+    alterparam tdown=2
+    alterparam tswitch=1
     if $case = 0
       alterparam vstart=0
       alterparam rfrom=$r
       alterparam tramp=1u
-      alterparam tswitch=1
+      set label = "power-up, 1 us ramp"
       set tcheck = 6u
       set tend = 16u
     end
@@ -143,7 +149,7 @@ foreach r 0 1
       alterparam vstart=0
       alterparam rfrom=$r
       alterparam tramp=50u
-      alterparam tswitch=1
+      set label = "power-up, 50 us ramp"
       set tcheck = 55u
       set tend = 65u
     end
@@ -155,12 +161,36 @@ foreach r 0 1
       end
       alterparam tramp=1n
       alterparam tswitch=1u
+      set label = "range change"
       set tcheck = 6u
       set tend = 16u
     end
+    if $case = 3
+      alterparam vstart=1
+      alterparam rfrom=$r
+      alterparam tramp=1n
+      alterparam tswitch=0.1u
+      alterparam tdown=0.2u
+      alterparam tedge=1u
+      set label = "outage, 1 us edges"
+      set tcheck = 8.2u
+      set tend = 18.2u
+    end
+    if $case = 4
+      alterparam vstart=1
+      alterparam rfrom=$r
+      alterparam tramp=1n
+      alterparam tswitch=0.1u
+      alterparam tdown=0.2u
+      alterparam tedge=10n
+      set label = "outage, 10 ns edges"
+      set tcheck = 6.22u
+      set tend = 16.22u
+    end
     reset
     * No uic here, because ngspice then takes the .nodeset values as initial conditions.
-    * The power-up runs start from the operating point at VDD = 0, which is all zero.
+    * The power-up runs start from the operating point at VDD = 0, which is all zero, and
+    * the outage runs from the live point.
     tran 20n $tend
     * resample on the 20 ns grid, so that the check time falls on a sample
     linearize i(vdn)
@@ -168,10 +198,10 @@ foreach r 0 1
     let last = length(i(vdn)) - 1
     let dev = 100*abs(-i(vdn)[check]/$live_n - 1)
     let end_n = 100*abs(-i(vdn)[last]/$live_n - 1)
-    echo "settle: range $r case $case, N $&dev % at $tcheck, N $&end_n % at $tend"
+    echo "settle: range $r, $label: N $&dev % at $tcheck, N $&end_n % at $tend"
     * A reference that never starts must not pass by also ending at zero.
     if end_n > 2
-      echo "settle: range $r case $case ends off the live point"
+      echo "settle: range $r, $label: ends off the live point"
       let failures = failures + 1
     end
     if $case = 2
