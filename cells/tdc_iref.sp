@@ -63,13 +63,24 @@ XR5 NR4 NR5 VSS sky130_fd_pr__res_high_po w=14 l=45
 XR6 NR5 VSS VSS sky130_fd_pr__res_high_po w=14 l=45
 
 * start-up
-* XSU holds the dead state off in DC and sits well below threshold once live. On a
-* supply ramp XCK lifts KICK, and XMK pulls NB down to its live level within the ramp,
-* because NB carries tens of pF of mirror gate. XMD clears KICK once NA is live.
+* XSU holds the dead state off in DC and sits well below threshold once live. XKP lifts
+* KICK whenever the loop is not live, and XMK then pulls NB down, because NB carries tens of
+* pF of mirror gate that follows VDD up. XCK lifts KICK within a fast supply edge. KICK is
+* cleared only through XMD and XML in series, once NA is near its live value and the mirror
+* conducts. NA alone is not enough, since its charge outlasts a supply outage of microseconds
+* while NB follows VDD back up with the mirror off.
 XSU VDD NB NA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak and long, for low leakage when live
 XCK KICK VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, several times the gate of XMK
+XKP KICK VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak, 0.55 uA at tt into XMD and XML when live
 XMK NB KICK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 100 uA late in a 1 us ramp, so NB moves a volt within the ramp
-XMD KICK NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ outruns XCK's current only once NA is near its live value
+XMD KICK NA KD VSS sky130_fd_pr__nfet_01v8 W=3 L=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ outruns XCK and XKP as NA nears its live value, early enough to keep the overshoot after a 1 us ramp small
+XML KD LIVE VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ twice XMD, so XMD sets the stack
+
+* mirror sense
+* LIVE is high while a mirror unit outruns a copy of the NA side at about half its current,
+* so it stays low while NB is up with the mirror off.
+XLP LIVE NB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ W/L 0.75 as a mirror unit, able to source 2.5 uA at tt when live
+XLN LIVE NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ W/L a 32nd of the pair's, 1.1 uA at tt, so XLP wins only while the mirror conducts
 
 * output legs
 * Each leg copies one unit, 2.5 uA at tt, so I_fine is 50 uA by 20 legs and coarse keeps XO1 to XO5.

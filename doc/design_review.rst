@@ -249,7 +249,7 @@ part is listed in ``signoff/pending`` with its best figure.
      - A reference sized for 0.2 % cannot settle: tens of pF on NB at 4 µA a branch.
      - breaks settle rows
      - The core runs at 40 µA a branch, RANGE steers the legs' drains, and the kick is
-       sized for NB's charge. The reference alone settles to 2 % in 2.2 µs at ss_cold after
+       sized for NB's charge. The reference alone settles to 2 % in 2.3 µs at ss_cold after
        a 1 µs ramp, just over its 2 µs budget; settle_powerup and settle_range are met.
      - ``settle`` at every corner; ``sizing/iref_settle.txt``
    * - B2
@@ -417,3 +417,22 @@ taken up with the coarse range's own work.
        all its children, and a table of every bench's runs.
      - the two-core clean-clone run in "Cost of a sign-off run"; ``ci-time`` in
        ``signoff/pending`` while it misses
+
+Restart after a supply outage
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - After a 1 µs outage NA kept its charge, XMD cleared KICK, and the current was 99.9 %
+       off 5 µs later.
+     - breaks settle_powerup
+     - KICK is held up until NA is live and the mirror conducts.
+     - ``settle`` outage cases; ``sizing/iref_outage.txt``
