@@ -18,17 +18,16 @@ Cause
 Live, NA sits at 0.95 V at tt, on more than 10 pF of gate. Over a 1 µs outage only
 subthreshold current drains it, and it still holds about 0.55 V when the supply returns.
 XMD, whose gate is NA, is then partly on and clears KICK while XCK lifts it, so KICK
-peaked at 0.79 V (tt, 10 ns edges). XMK could not pull NB down, NB
-followed VDD up on its mirror gate, and the mirror stayed off. Only XSU and the loop's
-own gain in weak inversion brought the current back. The kick relied on NA starting at
-zero.
+peaked at 0.79 V (tt, 10 ns edges). XMK could not pull NB down, NB followed VDD up on
+its mirror gate, and the mirror stayed off. Only XSU and the loop's own gain in weak
+inversion brought the current back. The kick relied on NA starting at zero.
 
 Attempts
 --------
 
-The runs below were made on the reference and bias with the 77 starving devices on VBN
-(the deck that became ``sizing/iref_outage.sp``), schematic, at tt, ss_cold and ff_hot in
-both ranges. Outages went to 0 V for 0.2, 1 and 10 µs, dips to 0.4, 0.8, 1.0 and 1.2 V,
+The runs below were made on the reference and bias with 78 starving devices on VBN (a
+scratch form of ``sizing/iref_outage.sp``, which has 77), schematic, at tt, ss_cold and
+ff_hot in both ranges. Outages went to 0 V for 0.2, 1 and 10 µs, dips to 0.4, 0.8, 1.0 and 1.2 V,
 each with 1 µs, 100 ns and 10 ns edges.
 
 1. XMD in series with XML, whose gate LIVE is high only while a mirror copy (XLP, gate
@@ -70,3 +69,9 @@ operating point of the reference alone), and they carry no current of the core, 
 live point is unchanged to six digits. Over 30 fixed-seed samples at tt
 (``sizing/spread.sp``) the reference's output spreads by 0.132 % and the mean starving
 current by 0.255 %, against 0.131 % and 0.261 % on 870bab8.
+
+In the clean-clone CI run of commit abe827e (8 cores, 46.5 minutes) the rows that the
+reference feeds held: path63 read 0.00245 (0.00237 in the run of a8fecd2), the largest
+zero-input offset 0.137 LSB (0.137), the supply current 379.5 µA fine and 263.8 µA coarse
+at tt (377.8 and 262.2 µA), and the LSBs the same to 0.1 ps. The settle bench took 1.5 to
+1.7 CPU-minutes a corner there, against 1.2 to 1.4 before the outage cases.
