@@ -79,7 +79,7 @@ XML KD LIVE VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=
 * mirror sense
 * LIVE is high while a mirror unit outruns a copy of the NA side at about half its current,
 * so it stays low while NB is up with the mirror off.
-XLP LIVE NB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ W/L 0.75 as a mirror unit, able to source 2.5 uA at tt when live
+XLP LIVE NB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ W/L 0.75 as a mirror unit; live, it holds LIVE within 0.1 V of VDD at tt, ss_cold and ff_hot
 XLN LIVE NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ W/L a 32nd of the pair's, 1.1 uA at tt, so XLP wins only while the mirror conducts
 
 * output legs
