@@ -125,8 +125,8 @@ covering part is not built yet, the row says so and the part is listed in
      - breaks function at corners
      - ARM rises with RST's fall at the start of cycle 1, so the window is 40 ns fine
        and 90 ns coarse. START has one slot, 16 ns after ARM fine and 28.5 ns coarse
-       (R4). STOP may lead by at most 13.0 ns fine and 25.5 ns coarse, since an earlier
-       STOP falls before the receivers open and reads as a missing STOP (V5).
+       (R4). The slow corner is sized for STOP leading by at most 13.0 ns fine and
+       25.5 ns coarse, 3 ns after ARM; the input range is stated (V5).
      - ``convert`` places START at its slot in every frame, with a missing STOP and STOP
        leading by 12.8 ns fine and 25.4 ns coarse in both ranges; function_corners
    * - S2
@@ -240,9 +240,11 @@ part is listed in ``signoff/pending`` with its best figure.
        split into starving device, sense inverter and capacitance was not measured.
      - ``sizing/chain.txt``
    * - V5
-     - With START at 28.5 ns coarse, a STOP that leads by more than 25.5 ns is not seen.
+     - With START at 28.5 ns coarse, a STOP that leads by more than 28.5 ns comes before
+       ARM rises and is not seen.
      - breaks function as benched
-     - The input range is stated (13.0 ns fine, 25.5 ns coarse). −12.8 and −25.4 ns must
+     - The input range is stated: STOP before ARM rises (below −16.0 ns fine, −28.5 ns
+       coarse) reads +63; one in the first 3 ns after ARM rises reads −64. −12.8 and −25.4 ns must
        read −64 and a coarse −30 ns input reads +63.
      - ``convert``; README, "Frame timing"
    * - B1

@@ -120,6 +120,6 @@ both ranges and for the coarse −30 ns input, but −63 for −12.8 ns (fine) a
 −25.4 ns (coarse), so err_lsb is 64. The fine reading follows from the landed unit,
 whose 63-unit path is 12.83 ns at ss_cold (LSB 203.6 ps, above the corner row's 200 ps).
 The coarse one is what a working converter gives at that LSB. With START at 28.5 ns,
-STOP can lead by at most 25.5 ns, and −25.4 ns reads −64 only while the coarse LSB is at
-most 403 ps, although the corner row allows up to 800 ps. The case stays in the bench as
+the slow corner is sized for STOP leading by at most 25.5 ns, and −25.4 ns reads −64
+only while the coarse LSB is at most 403 ps, although the corner row allows up to 800 ps. The case stays in the bench as
 −64, and it will fail at every corner whose coarse LSB is above 403 ps.

@@ -177,11 +177,11 @@ coarse.
 | earliest STOP before START | 13.0 ns | 25.5 ns |
 
 START must arrive at its slot, within a few hundred picoseconds, so that both signs of
-T_in and a missing STOP still convert inside the window at the slow corner. The input
-range is therefore bounded below: STOP may lead START by at most 13.0 ns in the fine
-range and 25.5 ns in the coarse range. An earlier STOP comes before ARM has been high for
-3 ns and is not seen, so the frame reads as a missing STOP (+63). For example, a coarse
-input of −30 ns reads +63, while −25.4 ns reads −64. The receivers arm only after they
+T_in and a missing STOP still convert inside the window at the slow corner. That corner is
+sized for a STOP at least 3 ns after ARM rises, so that STOP leads START by at most 13.0 ns
+in the fine range and 25.5 ns in the coarse range. A STOP before ARM rises is not seen, so
+the frame reads as a missing STOP (+63), and one in the first 3 ns after ARM rises reads
+−64. For example, a coarse input of −30 ns reads +63, while −25.4 ns reads −64. The receivers arm only after they
 have seen their input low while ARM is high, so an input that is still high when the
 window opens is ignored and reads as missing.
 

@@ -63,7 +63,8 @@ cycle 1 and stays high to the end of the frame, so the window is 40 ns in the fi
 
 START must arrive in its slot, within a few hundred picoseconds, because the slot is placed
 so that both signs of T_in and a missing STOP still finish converting inside the window at
-the slow corner.
+the slow corner. That corner is sized for a STOP at least 3 ns after ARM rises; an earlier
+STOP reads as the Input range section states.
 
 CODE, VALID and ERR change at the rising CLK edge that starts cycle 0, and they hold for the
 whole of the next frame, so the result of a frame's window can be read at any time during
@@ -79,15 +80,16 @@ cases read as a missing edge.
 |---|---|---|---|
 | within full scale | −6.3 to +6.3 ns | −25.2 to +25.2 ns | floor(T_in / LSB) |
 | STOP late, or no STOP | above +6.3 ns | above +25.2 ns | +63 |
-| STOP early | −13.0 to −6.3 ns | −25.5 to −25.2 ns | −64 |
-| STOP earlier than ARM + 3 ns | below −13.0 ns | below −25.5 ns | +63 |
+| STOP early | −16.0 to −6.3 ns | −28.5 to −25.2 ns | −64 |
+| STOP before ARM rises | below −16.0 ns | below −28.5 ns | +63 |
 | no START | | | −64 |
 | no edge at all | | | VALID low |
 
-A STOP that comes before its earliest time is not seen, so the frame converts as if STOP
-were missing. For example, a coarse input of −30 ns reads +63, while −25.4 ns reads
-−64. The receivers arm only after they have seen their input low while ARM is high, so an
-input that is still high when the window opens is ignored and reads as missing.
+A STOP that comes before ARM rises is not seen, so the frame converts as if STOP were
+missing. One in the first 3 ns after ARM rises is seen and reads −64. For example, a
+coarse input of −30 ns reads +63, while −25.4 ns reads −64. The receivers arm only after
+they have seen their input low while ARM is high, so an input that is still high when the
+window opens is ignored and reads as missing.
 
 ## Power-up and range changes
 
