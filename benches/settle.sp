@@ -3,15 +3,16 @@ starving current after power-up, after a supply outage and after a range change
 * the same to five digits (doc/ci_cost.rst)
 .option reltol=1e-4 klu
 .param tramp=1u vstart=0 rfrom=0 rto=0 tswitch=1
-.param tdown=2 tedge=1u tlow=1u
+.param tdown=2 tedge=1u tlow=1u vlow=0
 
 * supply, drain bias of the replica, and RANGE through 500 ohm with a 100 ps edge
-* The DC values set the live operating point, the PWLs the transients. An outage takes the
-* supply to 0 V at tdown and back after tlow, with edges of tedge; RANGE follows the supply.
-VDD VDD 0 DC {vdd} PWL(0 {vstart*vdd} {tramp} {vdd} {tdown} {vdd} {tdown+tedge} 0 {tdown+tedge+tlow} 0 {tdown+2*tedge+tlow} {vdd})
-VDN DN 0 DC {vdd/2} PWL(0 {vstart*vdd/2} {tramp} {vdd/2} {tdown} {vdd/2} {tdown+tedge} 0 {tdown+tedge+tlow} 0 {tdown+2*tedge+tlow} {vdd/2})
+* The DC values set the live operating point, the PWLs the transients. An outage or a dip
+* takes the supply to vlow at tdown and back after tlow, with edges of tedge; RANGE follows
+* the supply.
+VDD VDD 0 DC {vdd} PWL(0 {vstart*vdd} {tramp} {vdd} {tdown} {vdd} {tdown+tedge} {vlow} {tdown+tedge+tlow} {vlow} {tdown+2*tedge+tlow} {vdd})
+VDN DN 0 DC {vdd/2} PWL(0 {vstart*vdd/2} {tramp} {vdd/2} {tdown} {vdd/2} {tdown+tedge} {vlow/2} {tdown+tedge+tlow} {vlow/2} {tdown+2*tedge+tlow} {vdd/2})
 VRNG RNGS 0 DC {rto*vdd} PWL(0 {rfrom*vstart*vdd} {tramp} {rfrom*vdd} {tswitch} {rfrom*vdd} {tswitch+100p} {rto*vdd}
-+ {tdown} {rto*vdd} {tdown+tedge} 0 {tdown+tedge+tlow} 0 {tdown+2*tedge+tlow} {rto*vdd})
++ {tdown} {rto*vdd} {tdown+tedge} {rto*vlow} {tdown+tedge+tlow} {rto*vlow} {tdown+2*tedge+tlow} {rto*vdd})
 RRNG RNGS RANGE 500
 
 * reference and bias
@@ -132,11 +133,14 @@ foreach r 0 1
   set live_n = "$&live_n"
   destroy all
 
-  * power-up on a 1 us and a 50 us ramp, a change into range r, and a 1 us outage at 0 V
-  * with 1 us and with 10 ns edges
-  foreach case 0 1 2 3 4
+  * power-up on a 1 us and a 50 us ramp, a change into range r, a 1 us outage at 0 V with
+  * 1 us and with 10 ns edges, and dips to 0.4 V for 0.18 and 0.2 us with 10 ns edges, after
+  * which the reference is still partly live
+  foreach case 0 1 2 3 4 5 6
     alterparam tdown=2
     alterparam tswitch=1
+    alterparam tlow=1u
+    alterparam vlow=0
     if $case = 0
       alterparam vstart=0
       alterparam rfrom=$r
@@ -186,6 +190,32 @@ foreach r 0 1
       set label = "outage, 10 ns edges"
       set tcheck = 6.22u
       set tend = 16.22u
+    end
+    if $case = 5
+      alterparam vstart=1
+      alterparam rfrom=$r
+      alterparam tramp=1n
+      alterparam tswitch=0.1u
+      alterparam tdown=0.2u
+      alterparam tedge=10n
+      alterparam tlow=0.18u
+      alterparam vlow=0.4
+      set label = "dip to 0.4 V for 0.18 us, 10 ns edges"
+      set tcheck = 5.4u
+      set tend = 8.4u
+    end
+    if $case = 6
+      alterparam vstart=1
+      alterparam rfrom=$r
+      alterparam tramp=1n
+      alterparam tswitch=0.1u
+      alterparam tdown=0.2u
+      alterparam tedge=10n
+      alterparam tlow=0.2u
+      alterparam vlow=0.4
+      set label = "dip to 0.4 V for 0.2 us, 10 ns edges"
+      set tcheck = 5.42u
+      set tend = 8.42u
     end
     reset
     * No uic here, because ngspice then takes the .nodeset values as initial conditions.

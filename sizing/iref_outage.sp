@@ -1,11 +1,14 @@
 starving current after supply outages and dips of several lengths, depths and edges
 .option reltol=1e-4 klu
-.param tdown=0.2u tedge=1u tlow=1u range=0 vlow=0
+.param tdown=0.2u tedge=1u tlow=1u range=0 vlow=0 follow=0
 
-* supply from the live point down to vlow at tdown and back, RANGE held
+* supply from the live point down to vlow at tdown and back
+* RANGE is held at its level (follow=0), or follows the supply (follow=1), as it does when
+* its buffer is supplied from VDD.
+.param rlow={range*(follow*vlow + (1-follow)*vdd)}
 VDD VDD 0 DC {vdd} PWL(0 {vdd} {tdown} {vdd} {tdown+tedge} {vlow} {tdown+tedge+tlow} {vlow} {tdown+2*tedge+tlow} {vdd})
 VDN DN 0 DC {vdd/2} PWL(0 {vdd/2} {tdown} {vdd/2} {tdown+tedge} {vlow/2} {tdown+tedge+tlow} {vlow/2} {tdown+2*tedge+tlow} {vdd/2})
-VRNG RNGS 0 DC {range*vdd}
+VRNG RNGS 0 DC {range*vdd} PWL(0 {range*vdd} {tdown} {range*vdd} {tdown+tedge} {rlow} {tdown+tedge+tlow} {rlow} {tdown+2*tedge+tlow} {range*vdd})
 RRNG RNGS RANGE 500
 
 * reference and bias
@@ -113,45 +116,70 @@ foreach r 0 1
   set live = "$&live"
   destroy all
 
-  foreach depth 0 0.4 0.8 1.0 1.2
-    foreach low 0.2u 1u 10u 100u
-      foreach edge 1u 100n 10n
-        alterparam tdown=0.2u
-        alterparam tedge=$edge
-        alterparam tlow=$low
-        alterparam vlow=$depth
-        reset
-        let back = 0.2u + 2*$edge + $low
-        let stop = back + 8u
-        set stop = "$&stop"
-        tran 20n $stop
-        linearize i(vdn) v(xref.kick)
-        let error = abs(-i(vdn)/$live - 1)
-        let check = floor((back + 5u)/20n + 0.5)
-        let last = length(error) - 1
-        let pct = 100*error[check]
-        let end_pct = 100*error[last]
-        let off = error gt 0.02
-        let settled_us = (vecmax(time*off) - back)*1e6
-        if settled_us < 0
-          let settled_us = 0
-        end
-        let kick_v = vecmax(v(xref.kick))
-        echo "iref_outage: range $r, to $depth V for $low, edges $edge: $&pct % at 5 us, within 2 % from $&settled_us us, KICK up to $&kick_v V"
-        if end_pct > 2
-          echo "iref_outage: range $r, to $depth V for $low, edges $edge: ends off the live point"
-          let failures = failures + 1
-        end
-        if $depth = 0
-          if pct > worst_outage
-            let worst_outage = pct
+  * the grid of outages and dips, RANGE held, then narrow dips to 0.4 V, after which the
+  * reference is still partly live, with RANGE held and following the supply
+  foreach narrow 0 1
+    if $narrow = 0
+      set depths = ( 0 0.4 0.8 1.0 1.2 )
+      set lows = ( 0.2u 1u 10u 100u )
+      set edges = ( 1u 100n 10n )
+      set follows = ( 0 )
+    else
+      set depths = ( 0.4 )
+      set lows = ( 0.16u 0.18u 0.2u 0.22u 0.24u )
+      set edges = ( 10n )
+      set follows = ( 0 1 )
+      if $r = 0
+        set follows = ( 0 )
+      end
+    end
+    foreach depth $depths
+      foreach low $lows
+        foreach edge $edges
+          foreach follow $follows
+            alterparam tdown=0.2u
+            alterparam tedge=$edge
+            alterparam tlow=$low
+            alterparam vlow=$depth
+            alterparam follow=$follow
+            set mode = held
+            if $follow = 1
+              set mode = following
+            end
+            reset
+            let back = 0.2u + 2*$edge + $low
+            let stop = back + 8u
+            set stop = "$&stop"
+            tran 20n $stop
+            linearize i(vdn) v(xref.kick)
+            let error = abs(-i(vdn)/$live - 1)
+            let check = floor((back + 5u)/20n + 0.5)
+            let last = length(error) - 1
+            let pct = 100*error[check]
+            let end_pct = 100*error[last]
+            let off = error gt 0.02
+            let settled_us = (vecmax(time*off) - back)*1e6
+            if settled_us < 0
+              let settled_us = 0
+            end
+            let kick_v = vecmax(v(xref.kick))
+            echo "iref_outage: range $r, to $depth V for $low, edges $edge, RANGE $mode: $&pct % at 5 us, within 2 % from $&settled_us us, KICK up to $&kick_v V"
+            if end_pct > 2
+              echo "iref_outage: range $r, to $depth V for $low, edges $edge, RANGE $mode: ends off the live point"
+              let failures = failures + 1
+            end
+            if $depth = 0
+              if pct > worst_outage
+                let worst_outage = pct
+              end
+            else
+              if pct > worst_dip
+                let worst_dip = pct
+              end
+            end
+            destroy all
           end
-        else
-          if pct > worst_dip
-            let worst_dip = pct
-          end
         end
-        destroy all
       end
     end
   end
