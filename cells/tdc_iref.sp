@@ -71,7 +71,7 @@ XR6 NR5 VSS VSS sky130_fd_pr__res_high_po w=14 l=45
 * while NB follows VDD back up with the mirror off.
 XSU VDD NB NA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak and long, for low leakage when live
 XCK KICK VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, several times the gate of XMK
-XKP KICK VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak, 0.55 uA at tt into XMD and XML when live
+XKP KICK VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ lifts KICK within 0.2 us once the mirror falls behind after a dip; 2.3 uA at tt into XMD and XML when live
 XMK NB KICK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 100 uA late in a 1 us ramp, so NB moves a volt within the ramp
 XMD KICK NA KD VSS sky130_fd_pr__nfet_01v8 W=3 L=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ outruns XCK and XKP as NA nears its live value, early enough to keep the overshoot after a 1 us ramp small
 XML KD LIVE VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ twice XMD, so XMD sets the stack

@@ -438,3 +438,8 @@ Restart after a supply outage
      - breaks settle_powerup
      - KICK is held up until NA is live and the mirror conducts.
      - ``settle`` outage cases; ``sizing/iref_outage.txt``
+   * - O2
+     - After a 0.2 µs dip to 0.4 V, XKP lifted KICK too late; 2.14 % off at 5 µs (ss_cold).
+     - breaks settle_powerup
+     - XKP is four times stronger.
+     - ``settle`` dip cases; ``sizing/iref_outage.txt``

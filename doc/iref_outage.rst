@@ -57,16 +57,13 @@ each with 1 µs, 100 ns and 10 ns edges.
 Fix
 ---
 
-Attempt 3 is the committed cell, and ``sizing/iref_outage.txt`` holds its outages and
-dips over nine corners (the locked three, each also with the other resistor corners). The
-settle bench with the 77 idle units reads at most 0.047 % (ss_cold) for ``powerup_pct``
-and under 0.001 % for ``range_pct``, and at most 0.069 % for ``powerup_pct`` at the
-crossings ff_hot_low, ss_passive_low and ff_passive_high (``signoff sim
-benches/crossings.toml settle``).
+Attempt 3 was committed as abe827e. XKP was then shortened for the narrow dips below, and
+``sizing/iref_outage.txt`` holds the outages and dips of the committed cell over nine
+corners (the locked three, each also with the other resistor corners).
 
-The mirror sense and XKP draw 1.6 µA at tt (0.85 µA at ss_cold, 2.8 µA at ff_hot, DC
-operating point of the reference alone), and they carry no current of the core, so its
-live point is unchanged to six digits. Over 30 fixed-seed samples at tt
+The mirror sense draws 1.1 µA and XKP 2.3 µA at tt (0.53 and 1.25 µA at ss_cold, 1.96 and
+3.50 µA at ff_hot, DC operating point of the reference alone), and they carry no current
+of the core, so its live point is unchanged to six digits. Over 30 fixed-seed samples at tt
 (``sizing/spread.sp``) the reference's output spreads by 0.132 % and the mean starving
 current by 0.255 %, against 0.131 % and 0.261 % on 870bab8.
 
@@ -75,3 +72,87 @@ reference feeds held: path63 read 0.00245 (0.00237 in the run of a8fecd2), the l
 zero-input offset 0.137 LSB (0.137), the supply current 379.5 µA fine and 263.8 µA coarse
 at tt (377.8 and 262.2 µA), and the LSBs the same to 0.1 ps. The settle bench took 1.5 to
 1.7 CPU-minutes a corner there, against 1.2 to 1.4 before the outage cases.
+
+Narrow dips to 0.4 V
+--------------------
+
+The grid of outages and dips steps the time at the dip level through 0.2, 1, 10 and
+100 µs with RANGE held. Between its steps, a dip to 0.4 V for about 0.2 µs with 10 ns edges
+left the reference of a7d43bd over 2 % off 5 µs after the supply was back, at ss_cold in
+the coarse range: 2.138 % in the settle bench (0.2 µs, RANGE following the supply), and
+2.163 % (0.18 µs, RANGE held) and 2.123 % (0.2 µs, RANGE following) in the dip runs. Both
+now hold these narrow dips: the settle bench at 0.18 and 0.2 µs in both ranges, the dip
+runs at 0.16 to 0.24 µs with RANGE held and following.
+
+Cause
+~~~~~
+
+In the coarse 0.2 µs case at ss_cold (scratch run of ``sizing/iref_outage.sp`` with the
+waveforms kept), NA still held 0.63 V and LIVE 0.62 V when the supply came back, so XMD
+and XML were partly on while XCK lifted KICK, which reached only 0.30 V. The mirror then
+fell behind and LIVE went low within 30 ns, but XKP, 0.31 µA at ss_cold at W/L =
+0.42/20, took 0.58 µs to lift KICK to 0.69 V. Meanwhile the current fell to 9 % of its
+live value. The mirror conducts in proportion at any current, so LIVE rose again and
+cleared KICK at that level, and the loop closed the rest at its own pace: 8 % of live
+1.1 µs after the return, 2.1 % off at 5 µs. A dip thus restarts slowly whenever the kick
+comes late, and around 0.2 µs at 0.4 V the charge that the dip leaves on NA and LIVE
+makes it late.
+
+Attempts
+~~~~~~~~
+
+Scratch runs of the dip cases at ss_cold on a denser set, dips to 0.2 to 0.6 V for 0.1 to
+0.4 µs with 10 ns edges, both ranges, RANGE held and following (220 runs), with the
+reference alone (``sizing/iref_settle.sp``) after a 1 µs ramp at tt, ss_cold and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - change from a7d43bd
+     - worst dip at 5 µs
+     - reference alone, tt / ss_cold / ff_hot
+   * - none
+     - 2.30 %
+     - 2.15 / 2.32 / 1.08 µs
+   * - XMK 6/1 in place of 2/1
+     - 2.17 %
+     - 2.19 / 2.33 / 1.36 µs
+   * - XCK 400 fF in place of 200 fF
+     - 1.40 %
+     - 2.18 / 2.33 / 1.24 µs
+   * - XMD 1/1 and XML 2/1 in place of 3/1 and 6/1
+     - 0.52 %
+     - 2.25 / 2.40 / 1.44 µs
+   * - XKP 0.42/10 in place of 0.42/20
+     - 0.73 %
+     - 2.16 / 2.31 / 1.09 µs
+   * - XKP 0.42/5
+     - 0.28 %
+     - 2.16 / 2.31 / 1.09 µs
+
+A stronger XMK does not help and a larger XCK helps only in part, since both act only
+while KICK is up, and here XMD and XML clear it early. A narrower XMD clears KICK later,
+but also ends the kick later after a ramp, and the reference alone settles 0.08 µs later
+at ss_cold. XKP
+at 0.42/5 lifts KICK to 1.03 V 0.18 µs after the return in the case above, while the
+current is still 21 % of live; it then overshoots by 13 % and is within 2 % 2.3 µs after
+the return and 0.034 % off at 5 µs. After a 1 µs ramp the reference alone settles within
+0.01 µs of its time before the change.
+
+Fix
+~~~
+
+XKP is 0.42/5. Over the nine corners the dip runs read at most 0.57 % (tt, res high) for
+the grid and 0.041 % for the narrow dips (``sizing/iref_outage.txt``). At ss_cold a
+broader scratch set, dips to 0 to 1.4 V for 0.05 to 2 µs with edges of 3, 30 and 300 ns,
+both ranges, RANGE held and following (1440 runs), read at most 0.71 % (1.1 V for 1 µs),
+and a set of 864 of these runs (dips to 0 to 1.4 V) read at most 0.58 % at tt with high
+resistors and 0.42 % at ff_hot with high resistors. The settle bench (``signoff sim
+signoff/tdc.toml settle``, schematic reference and bias, extracted units) reads 0.0298,
+0.0463 and 0.0230 % for ``powerup_pct`` at tt, ss_cold and ff_hot, its dips 0.036 % at
+most, and ``range_pct`` under 0.001 %. At the crossings ff_hot_low, ss_passive_low and
+ff_passive_high (``signoff sim benches/crossings.toml settle``) ``powerup_pct`` reads at
+most 0.078 % (ff_passive_high, coarse outage with 10 ns edges). The reference alone
+settles within 2 % 2.16, 2.31 and 1.09 µs after a 1 µs ramp (``sizing/iref_settle.txt``).
+XKP draws 1.7 µA more than before at tt.

@@ -14,13 +14,14 @@ XMK, which pulls NB low. KICK is cleared through XMD (gate NA) and XML in series
 gate LIVE is high only while a copy of one mirror unit (XLP, gate NB) outruns a copy of
 the NA side at a 32nd of its W/L (XLN, gate NA), that is while the mirror conducts. So the
 kick ends only once NA is near its live value and the mirror is on, whatever charge NA
-kept from before. Live, the kick draws 0.55 µA through XKP and the sense 1.1 µA at tt,
-and XMK is off.
+kept from before. Live, the kick draws 2.3 µA through XKP and the sense 1.1 µA at tt,
+and XMK is off. XKP is strong enough to lift KICK within 0.2 µs once LIVE falls, which
+matters after a short dip that leaves NA and LIVE charged (``doc/iref_outage.rst``).
 
 NA alone would not do as the clearing condition, since it keeps its charge through a
 supply outage of microseconds while NB follows VDD back up with the mirror off
 (``doc/iref_outage.rst``). The starving current is within 0.1 % 5 µs after an outage to
-0 V of 0.2 to 100 µs and within 1.7 % after a dip to 0.4 to 1.2 V, over nine corners
+0 V of 0.2 to 100 µs and within 0.6 % after a dip to 0.4 to 1.2 V, over nine corners
 (``sizing/iref_outage.txt``).
 
 The matched mirror puts about 12,000 µm² of PMOS gate on NB. Its gate capacitance
@@ -33,10 +34,10 @@ is 3/1, so that the kick ends early enough as NA rises to keep the overshoot aft
 ramp small.
 
 The tail after the kick decays with the loop's own time constant, about 0.6 µs at ss_cold,
-because NB's capacitance is driven by the diode bank. The output is within 2 % 2.15 µs
-after the end of a 1 µs ramp at tt, 2.32 µs at ss_cold and 1.08 µs at ff_hot
+because NB's capacitance is driven by the diode bank. The output is within 2 % 2.16 µs
+after the end of a 1 µs ramp at tt, 2.31 µs at ss_cold and 1.09 µs at ff_hot
 (``sizing/iref_settle.txt``). The budget for the reference alone is 2 µs at ss_cold, so it
-is missed by 0.32 µs. The settle bench, which reads the starving current behind the
+is missed by 0.31 µs. The settle bench, which reads the starving current behind the
 bias 5 µs after the ramp, is met at every corner with wide margin. On a 50 µs ramp the
 reference is settled when the ramp ends. More core current or a smaller NB would close
 the gap, and both cost elsewhere (supply current, or matching).

@@ -102,13 +102,14 @@ of the first 5 µs after RST_N rises and after every change of RANGE.
 
 The bias restarts by itself from whatever state an outage or dip leaves. With the supply
 back from an outage to 0 V of 0.2 to 100 µs, the starving current is within 0.1 % of its
-final value 5 µs later, and within 1.7 % after a dip to 0.4 to 1.2 V, with edges of 10 ns
-to 1 µs in both ranges. These figures come from the reference and bias with the 77
-starving devices on VBN, schematic, at tt, ss_cold and ff_hot, each also with the other
-resistor corners (`sizing/iref_outage.txt`). The settle bench, with the 77 idle delay units
-on VBN, reads at most 0.047 % 5 µs after a 1 µs outage or a power-up, worst at ss_cold
-(`signoff sim signoff/tdc.toml settle` at tt, ss_cold and ff_hot, schematic reference and
-bias, extracted units).
+final value 5 µs later. After a dip to 0.4 to 1.2 V of 0.2 to 100 µs, with edges of 10 ns
+to 1 µs, and after a dip to 0.4 V of 0.16 to 0.24 µs with 10 ns edges, it is within 0.6 %,
+in both ranges. These figures come from the reference and bias with the 77 starving
+devices on VBN, schematic, at tt, ss_cold and ff_hot, each also with the other resistor
+corners (`sizing/iref_outage.txt`). The settle bench, with the 77 idle delay units on VBN,
+reads at most 0.046 % 5 µs after a power-up, a 1 µs outage or a dip to 0.4 V of 0.18 or
+0.2 µs, worst at ss_cold (`signoff sim signoff/tdc.toml settle` at tt, ss_cold and ff_hot,
+schematic reference and bias, extracted units).
 
 ## Supplies and conditions
 
