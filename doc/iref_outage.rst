@@ -156,3 +156,9 @@ ff_passive_high (``signoff sim benches/crossings.toml settle``) ``powerup_pct`` 
 most 0.078 % (ff_passive_high, coarse outage with 10 ns edges). The reference alone
 settles within 2 % 2.16, 2.31 and 1.09 µs after a 1 µs ramp (``sizing/iref_settle.txt``).
 XKP draws 1.7 µA more than before at tt.
+
+In the clean-clone CI run of commit 012284a (8 cores, 58.7 minutes, exit 0) settle_powerup
+read 0.0463 % and settle_range 0.00056 %, path63 0.00244, the largest zero-input offset
+0.137 LSB, and the supply current 381.4 µA fine and 265.4 µA coarse at tt (379.5 and
+263.8 µA in the run of abe827e). The settle bench took 2.5 to 2.8 CPU-minutes a corner
+there, against 1.5 to 1.7 before the dip cases, and the start-up fault was still caught.
