@@ -1,4 +1,4 @@
-starving current after power-up, after a supply outage and after a range change
+starving current after power-up, after a supply outage or dip and after a range change
 * KLU: at tt the run costs 19 % less CPU than with the default solver, and both figures read
 * the same to five digits (doc/ci_cost.rst)
 .option reltol=1e-4 klu
@@ -169,35 +169,27 @@ foreach r 0 1
       set tcheck = 6u
       set tend = 16u
     end
-    if $case = 3
+    * the outages and dips start from the live point in range r, the supply falling at 0.2 us
+    if $case > 2
       alterparam vstart=1
       alterparam rfrom=$r
       alterparam tramp=1n
       alterparam tswitch=0.1u
       alterparam tdown=0.2u
+      alterparam tedge=10n
+    end
+    if $case = 3
       alterparam tedge=1u
       set label = "outage, 1 us edges"
       set tcheck = 8.2u
       set tend = 18.2u
     end
     if $case = 4
-      alterparam vstart=1
-      alterparam rfrom=$r
-      alterparam tramp=1n
-      alterparam tswitch=0.1u
-      alterparam tdown=0.2u
-      alterparam tedge=10n
       set label = "outage, 10 ns edges"
       set tcheck = 6.22u
       set tend = 16.22u
     end
     if $case = 5
-      alterparam vstart=1
-      alterparam rfrom=$r
-      alterparam tramp=1n
-      alterparam tswitch=0.1u
-      alterparam tdown=0.2u
-      alterparam tedge=10n
       alterparam tlow=0.18u
       alterparam vlow=0.4
       set label = "dip to 0.4 V for 0.18 us, 10 ns edges"
@@ -205,12 +197,6 @@ foreach r 0 1
       set tend = 8.4u
     end
     if $case = 6
-      alterparam vstart=1
-      alterparam rfrom=$r
-      alterparam tramp=1n
-      alterparam tswitch=0.1u
-      alterparam tdown=0.2u
-      alterparam tedge=10n
       alterparam tlow=0.2u
       alterparam vlow=0.4
       set label = "dip to 0.4 V for 0.2 us, 10 ns edges"

@@ -244,8 +244,8 @@ part is listed in ``signoff/pending`` with its best figure.
        ARM rises and is not seen.
      - breaks function as benched
      - The input range is stated: STOP before ARM rises (below −16.0 ns fine, −28.5 ns
-       coarse) reads +63; one in the first 3 ns after ARM rises reads −64. −12.8 and −25.4 ns must
-       read −64 and a coarse −30 ns input reads +63.
+       coarse) reads +63; one in the first 3 ns after ARM rises reads −64. −12.8 and
+       −25.4 ns must read −64 and a coarse −30 ns input reads +63.
      - ``convert``; README, "Frame timing"
    * - B1
      - A reference sized for 0.2 % cannot settle: tens of pF on NB at 4 µA a branch.
